@@ -1,0 +1,41 @@
+tia_startup: recovery of the tia from inputs and outputs at vdd when ibias comes after vdd
+* vdd is up from the start, ibias is off; bench switches hold inp, inm, outp, outm at vdd through
+* 100 ohm and let go at 2 us, while ibias ramps 0 -> 20 ua from 2 us to 2.1 us. Input stand-in as in
+* tia_block without the lnta path (ac-coupled, no dc). Pass: output mean within 100 mV of vcm at 6 us.
+vdd vdd 0 {vdd}
+vsup vsup 0 {vdd}
+ib vsup ibias dc 0 pwl(0 0 2u 0 2.1u 20u)
+vref vref 0 0.35
+rcm vref vcm 10k noisy=0
+cbp inp 0 10p
+cbm inm 0 10p
+rwp inp swp 20 noisy=0
+cwp swp 0 0.5p
+rwm inm swm 20 noisy=0
+cwm swm 0 0.5p
+clp outp 0 1p
+clm outm 0 1p
+vhold hold 0 dc 0 pwl(0 1 1.99u 1 2u 0)
+.model shold sw vt=0.5 vh=0 ron=100 roff=1e12
+s1 inp vdd hold 0 shold
+s2 inm vdd hold 0 shold
+s3 outp vdd hold 0 shold
+s4 outm vdd hold 0 shold
+x1 vdd 0 inp inm outp outm vcm ibias tia
+* no .ic: the operating point with ibias off and the holds on is the state after a long wait,
+* its floating nodes set by the devices' leakage
+.control
+save v(outp) v(outm) v(inp) v(inm) v(x1.su2) v(x1.cms) v(x1.pb)
+tran 2n 10u
+let vcmo = (v(outp) + v(outm))/2
+meas tran vout_cm_held find vcmo at=1.9u
+meas tran vout_cm_6u find vcmo at=6u
+meas tran vout_cm_end find vcmo at=10u
+let startup_ok = 0
+if abs(vout_cm_6u - 0.35) < 0.1
+  let startup_ok = 1
+end
+print startup_ok vout_cm_end
+wrdata startup.txt vcmo v(inp) v(x1.su2) v(x1.pb)
+.endc
+.end

@@ -1,0 +1,26 @@
+* balun: lumped three-winding transformer, primary p-pg, n secondary sn1-sn2 (centre tap snc), p secondary sp1-sp2 (centre tap spc).
+* ports: p pg sn1 sn2 snc sp1 sp2 spc; dots at p, sn1, sp1 (sn1 and sp1 in phase with p).
+* k = 0.7 primary to each secondary, 0.5 between the secondaries, 0.9 between the halves of a secondary.
+* loss: one series r a winding (split between the halves) for q = 10 at 1.2 ghz. no model in the kit: ideal l and k.
+.subckt balun p pg sn1 sn2 snc sp1 sp2 spc
+Lp p xp 9.5n                  $ primary: with 3.4n secondaries, ~1.7:1, turns the two 25 ohm lnta inputs into 50 ohm at rfin
+Rp xp pg 7.16                 $ q 10 at 1.2 ghz: w l / 10
+Ln1 sn1 xn1 0.9n              $ n half: whole winding 3.42n, resonates the nmos pair's gate-source load near 1.2 ghz
+Rn1 xn1 snc 1.29              $ half of the n winding's q-10 loss: full l = 2 lh (1 + 0.9) = 3.42n, 2.58 ohm
+Ln2 snc xn2 0.9n              $ as ln1
+Rn2 xn2 sn2 1.29              $ as rn1
+Lq1 sp1 xq1 0.9n              $ p half, as the n winding
+Rq1 xq1 spc 1.29              $ as rn1
+Lq2 spc xq2 0.9n              $ as lq1
+Rq2 xq2 sp2 1.29              $ as rn1
+Kn Ln1 Ln2 0.9                $ halves of one spiral, tightly coupled
+Kq Lq1 Lq2 0.9                $ as kn
+Kp1 Lp Ln1 0.6818             $ 0.7 sqrt((1 + 0.9) / 2): whole secondary at k = 0.7
+Kp2 Lp Ln2 0.6818             $ as kp1
+Kp3 Lp Lq1 0.6818             $ as kp1
+Kp4 Lp Lq2 0.6818             $ as kp1
+Ks1 Ln1 Lq1 0.475             $ 0.5 (1 + 0.9) / 2: whole secondaries at k = 0.5
+Ks2 Ln1 Lq2 0.475             $ as ks1
+Ks3 Ln2 Lq1 0.475             $ as ks1
+Ks4 Ln2 Lq2 0.475             $ as ks1
+.ends balun

@@ -1,0 +1,31 @@
+* lnta: complementary cross-coupled common-gate lnta, class ab, current reuse (n and p drains joined).
+* ports: vdd gnd sn1 sn2 (n secondary, ct at gnd) sp1 sp2 (p secondary, ct at vdd; sn1 and sp1 in phase)
+*        outp outm (current outputs, dc vdd/2) vbn (nmos gate bias) vbp (gate of the pmos mirror in bias)
+* budget: 4 ma a branch, 8 ma (9.6 mw) at typical; input devices at gm/id 10 from gmid/tables/*_tt.csv.
+* output cm held at vdd/2 by a slow cmfb on the pmos gates (dominant pole: amplifier output and rbp into the coupling caps; 72 deg, 7 mhz).
+.subckt lnta vdd gnd sn1 sn2 sp1 sp2 outp outm vbn vbp
+Mn1 outp gn1 sn1 gnd sg13_lv_nmos w=168u l=0.13u ng=24   $ gm/id 10 at 4 ma -> id/w 23.9 ua/um (nmos_tt.csv l=0.13u, vgs 0.575): 168u, 40 ms; 7u fingers
+Mn2 outm gn2 sn2 gnd sg13_lv_nmos w=168u l=0.13u ng=24   $ as mn1
+XCn1 gn1 sn2 cap_cmim w=36u l=36u                        $ 2 pf cross-coupling, 7.5x cgg (0.27 pf at ft 24 ghz): keeps 88% of the doubled gm
+XCn2 gn2 sn1 cap_cmim w=36u l=36u                        $ as xcn1
+XRn1 gn1 vbn gnd rppd w=0.5u l=38u b=0                   $ 20k gate bias: 2% noise against the 25 ohm source, no dc current
+XRn2 gn2 vbn gnd rppd w=0.5u l=38u b=0                   $ as xrn1
+Mp1 outp gp1 sp1 vdd sg13_lv_pmos w=390u l=0.13u ng=40   $ gm/id 10 at 4 ma -> id/w 10.3 ua/um (pmos_tt.csv l=0.13u, vgs 0.575): 390u, 40 ms
+Mp2 outm gp2 sp2 vdd sg13_lv_pmos w=390u l=0.13u ng=40   $ as mp1
+XCp1 gp1 sp2 cap_cmim w=52u l=52u                        $ 4 pf cross-coupling, 7x cgg (0.55 pf at ft 11.8 ghz)
+XCp2 gp2 sp1 cap_cmim w=52u l=52u                        $ as xcp1
+XRp1 gp1 vcmfb gnd rppd w=0.5u l=38u b=0                 $ 20k from the cmfb output: with the amplifier's output resistance, into 2 x 4 pf, the cmfb's dominant pole
+XRp2 gp2 vcmfb gnd rppd w=0.5u l=38u b=0                 $ as xrp1
+XRs1 outp sns gnd rppd w=0.5u l=77u b=0                  $ 40k cm sense, 2.5 ua: negligible beside the 50 ohm mixer input
+XRs2 outm sns gnd rppd w=0.5u l=77u b=0                  $ as xrs1
+XRs3 sns gnd gnd rppd w=0.5u l=115u b=0                  $ 60k: sense = 0.75 x output cm, so the pmos pair keeps its tail in saturation
+XRr1 vdd ref gnd rppd w=0.5u l=101u b=0                  $ 52k, reference 0.36 vdd: 0.75 x vdd/2, less the amplifier's 14 mv systematic offset (drain 0.3 v against 0.6 v)
+XRr2 ref gnd gnd rppd w=0.5u l=58u b=0                   $ 30k, as xrr1; same w and sheet as the sense divider so the ratio tracks
+Mt tail vbp vdd vdd sg13_lv_pmos w=7.5u l=1u ng=1        $ half of the 15u diode in bias: 10 ua tail
+Ma1 da sns tail tail sg13_lv_pmos w=20u l=1u ng=2        $ 5 ua at id/w 0.25 (pmos_tt.csv l=1u): gm/id 18, vsg 0.4, sense input
+Ma2 vcmfb ref tail tail sg13_lv_pmos w=20u l=1u ng=2     $ as ma1, reference input; output rises with the sensed cm
+Mm1 da da gnd gnd sg13_lv_nmos w=3u l=1u ng=1            $ mirror load, 5 ua at id/w 1.7 (nmos_tt.csv l=1u, gm/id 15)
+Mm2 vcmfb da gnd gnd sg13_lv_nmos w=3u l=1u ng=1         $ as mm1
+Xw1 outp gnd cparasitic c=30f                            $ estimated wire load: drains of mn1, mp1 and the mixer feed
+Xw2 outm gnd cparasitic c=30f                            $ estimated wire load, as xw1
+.ends lnta

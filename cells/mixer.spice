@@ -1,0 +1,23 @@
+* mixer: four-phase 25% double-balanced passive mixer, NMOS switches, current mode.
+* ports: inp inm (LNTA outputs, dc about vdd/2) lo0 lo1 lo2 lo3 (25% gates, rail to rail)
+*        bip bim bqp bqm (TIA virtual grounds, dc 0.35 V) gnd
+* lo0: inp->bip, inm->bim; lo2: inp->bim, inm->bip; lo1: inp->bqp, inm->bqm; lo3: inp->bqm, inm->bqp.
+* budget: 0 mW static; switch on-resistance at most 20 ohm at ss, 1.14 V, vgs = vdd - 0.35 V.
+.subckt mixer inp inm lo0 lo1 lo2 lo3 bip bim bqp bqm gnd
+XCcp inp sp cap_cmim w=73u l=73u   $ 8 pf: 16 ohm at 1.2 ghz, small beside the lnta's kilohm output; blocks vdd/2 from the 0.35 v switches
+XCcm inm sm cap_cmim w=73u l=73u   $ 8 pf, as above
+M0p bip lo0 sp gnd sg13_lv_nmos w=104u l=0.13u ng=8   $ 13u fingers (narrow fingers raise vth): 12 ohm tt, 19 ohm ss at vgs = vdd - 0.35 v; min l
+M0m bim lo0 sm gnd sg13_lv_nmos w=104u l=0.13u ng=8   $ as m0p
+M1p bqp lo1 sp gnd sg13_lv_nmos w=104u l=0.13u ng=8   $ as m0p
+M1m bqm lo1 sm gnd sg13_lv_nmos w=104u l=0.13u ng=8   $ as m0p
+M2p bim lo2 sp gnd sg13_lv_nmos w=104u l=0.13u ng=8   $ as m0p
+M2m bip lo2 sm gnd sg13_lv_nmos w=104u l=0.13u ng=8   $ as m0p
+M3p bqm lo3 sp gnd sg13_lv_nmos w=104u l=0.13u ng=8   $ as m0p
+M3m bqp lo3 sm gnd sg13_lv_nmos w=104u l=0.13u ng=8   $ as m0p
+XCbip bip gnd cap_cmim w=81.5u l=81.5u   $ 10 pf: 1.6 ohm at 10 mhz offset x 100 = holds the node low from 100 mhz up (tx residual)
+XCbim bim gnd cap_cmim w=81.5u l=81.5u   $ 10 pf, as above
+XCbqp bqp gnd cap_cmim w=81.5u l=81.5u   $ 10 pf, as above
+XCbqm bqm gnd cap_cmim w=81.5u l=81.5u   $ 10 pf, as above
+Xw1 sp gnd cparasitic c=20f   $ estimated wire load: switch-side node, four drains and the cap plate
+Xw2 sm gnd cparasitic c=20f   $ estimated wire load, as above
+.ends mixer
