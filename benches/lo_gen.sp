@@ -20,7 +20,8 @@ vbqm bqm 0 0.35
 .ic v(x1.mq)=0
 .control
 * each run: 40 clock cycles; the window is the last 16 (8 lo periods) on a uniform 1/100 grid.
-* the first run (2.4 ghz) gives the power; then the rising list until the first failure.
+* the first run (2.4 ghz, the operating clock) gives the power and must pass the same checks
+* (else fmax_ghz = 0); then the rising list until the first failure.
 set fmax = 0
 set pwr = 0
 set first = 1
@@ -39,20 +40,18 @@ foreach f 2.4 2.0 2.25 2.5 2.75 3.0 3.25 3.5 3.75 4.0 4.25 4.5 4.75 5.0 5.25 5.5
   if $first = 1
     let pw = -mean(i(vdd) * v(vdd) * w) / mean(w) * 1e3
     set pwr = $&pw
-    set first = 0
-    destroy all
-    continue
   end
   let ok = 1
-  * each phase: 8 rises in the window, high 15-35% of the time, swing at least 0.9 vdd
+  * each phase: 8 rises in the window, high 15-35% of the time, and swing at least 0.9 vdd
   foreach ph v(lo0) v(lo1) v(lo2) v(lo3)
     let hi = $ph gt vh
     let rise = (hi[1,n-1] - hi[0,n-2]) gt 0.5
     let nr = mean(rise * w[1,n-1]) * (n - 1)
     let duty = mean(hi * w) / mean(w)
-    let vmax = vecmax($ph * w)
     let vmin = -vecmax(-$ph * w - 10 * (1 - w))
-    if (nr < 7.5) | (nr > 8.5) | (duty < 0.15) | (duty > 0.35) | ((vmax - vmin) < 1.8 * vh)
+    let vtop = vecmax($ph * w)
+    echo "clock $f GHz $ph: rises $&nr, duty $&duty, peak $&vtop V, floor $&vmin V"
+    if (nr < 7.5) | (nr > 8.5) | (duty < 0.15) | (duty > 0.35) | ((vtop - vmin) < 1.8 * vh)
       let ok = 0
     end
   end
@@ -70,13 +69,17 @@ foreach f 2.4 2.0 2.25 2.5 2.75 3.0 3.25 3.5 3.75 4.0 4.25 4.5 4.75 5.0 5.25 5.5
   if (o01 > vh) | (o12 > vh) | (o23 > vh) | (o30 > vh) | (o02 > vh) | (o13 > vh)
     let ok = 0
   end
-  echo "clock $f GHz: rises, duty, swing and overlap checked; worst overlap $&o01 $&o12 $&o23 $&o30 V"
+  echo "clock $f GHz: worst crossing of neighbours $&o01 $&o12 $&o23 $&o30 V (limit $&vh V)"
   if ok = 0
     echo "clock $f GHz: fails"
     destroy all
     break
   end
   destroy all
+  if $first = 1
+    set first = 0
+    continue
+  end
   set fmax = $f
 end
 echo "fmax_ghz = $fmax"

@@ -2,17 +2,18 @@
 * ports: p pg sn1 sn2 snc sp1 sp2 spc; dots at p, sn1, sp1 (sn1 and sp1 in phase with p).
 * k = 0.7 primary to each secondary, 0.5 between the secondaries, 0.9 between the halves of a secondary.
 * loss: one series r a winding (split between the halves) for q = 10 at 1.2 ghz. no model in the kit: ideal l and k.
+* match centred on the canceller's average trimmed load at rfp (about 0.4 pf and 3 ms), not on code zero.
 .subckt balun p pg sn1 sn2 snc sp1 sp2 spc
-Lp p xp 9.5n                  $ primary: with 3.4n secondaries, ~1.7:1, turns the two 25 ohm lnta inputs into 50 ohm at rfin
-Rp xp pg 7.16                 $ q 10 at 1.2 ghz: w l / 10
-Ln1 sn1 xn1 0.9n              $ n half: whole winding 3.42n, resonates the nmos pair's gate-source load near 1.2 ghz
-Rn1 xn1 snc 1.29              $ half of the n winding's q-10 loss: full l = 2 lh (1 + 0.9) = 3.42n, 2.58 ohm
-Ln2 snc xn2 0.9n              $ as ln1
-Rn2 xn2 sn2 1.29              $ as rn1
-Lq1 sp1 xq1 0.9n              $ p half, as the n winding
-Rq1 xq1 spc 1.29              $ as rn1
-Lq2 spc xq2 0.9n              $ as lq1
-Rq2 xq2 sp2 1.29              $ as rn1
+Lp p xp 5.5n                  $ primary: ~1.5:1 on 2.47n secondaries; its shunt l absorbs ~0.4 pf of trimmed canceller c (9.5n left s11 -7.7 db, nf 5.5 db)
+Rp xp pg 4.15                 $ q 10 at 1.2 ghz: w l / 10; the smaller l also cuts this loss (7.16 ohm at 9.5n)
+Ln1 sn1 xn1 0.65n             $ n half: whole winding 2 lh (1 + 0.9) = 2.47n; 0.6-1.1n swept: nf falls, s11 rises with l, 0.65n keeps s11 < -10 db at trimmed codes
+Rn1 xn1 snc 0.93              $ half of the n winding's q-10 loss: w 2.47n / 10 = 1.86 ohm
+Ln2 snc xn2 0.65n             $ as ln1
+Rn2 xn2 sn2 0.93              $ as rn1
+Lq1 sp1 xq1 0.65n             $ p half, as the n winding
+Rq1 xq1 spc 0.93              $ as rn1
+Lq2 spc xq2 0.65n             $ as lq1
+Rq2 xq2 sp2 0.93              $ as rn1
 Kn Ln1 Ln2 0.9                $ halves of one spiral, tightly coupled
 Kq Lq1 Lq2 0.9                $ as kn
 Kp1 Lp Ln1 0.6818             $ 0.7 sqrt((1 + 0.9) / 2): whole secondary at k = 0.7

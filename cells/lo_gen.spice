@@ -1,86 +1,101 @@
 * lo_gen: divide-by-2 of the 2 x lo clock into four non-overlapping 25% lo phases.
 * ports: vdd gnd ckp ckm (complementary 2 x lo clock, rail to rail) lo0 lo1 lo2 lo3 (25% phases,
-*        lo1 lags lo0 by a quarter lo period) driving the mixer gates (about 0.45 pf a phase).
-* master-slave pair of pseudo-differential c2mos latches (two clocked inverters and a weak
-* cross-coupled keeper), master open on ckp, slave on ckm; i = master, q = slave. no reset.
-* budget: 4 mW at a 2.4 ghz clock, divide 4 ghz at every corner (first cut: 6.8 mW, 3.25 ghz tt).
+*        lo1 lags lo0 by a quarter lo period) driving the mixer gates (about 0.47 pf a phase).
+* resistor-loaded current-mode master-slave divider clocked straight by the rail-to-rail clock,
+* near-rail outputs read by inverters; phase k = nand2 of two halves, split pmos/nmos pre-drivers.
+* budget: 8 mW at a 2.4 ghz clock, divide 4 ghz at every corner (this cut: 8.9 mW, 3.5 ghz). no reset.
 .subckt lo_gen vdd gnd ckp ckm lo0 lo1 lo2 lo3
-* master latch: clocked inverters open while ckp is high (ckm low); mq = not sq, mqb = not sqb
-* (inverting feedback through the slave = divide by 2)
-Mmdn0 mn0 sq gnd gnd sg13_lv_nmos w=4u l=0.13u   $ data nmos at the rail: settled before the clock opens
-Mmcn0 mq ckp mn0 gnd sg13_lv_nmos w=4u l=0.13u   $ clock nmos next to the output, min l: 4u + 4u stack for a 30 ps fall into 12 ff
-Mmdp0 mp0 sq vdd vdd sg13_lv_pmos w=12u l=0.13u   $ data pmos, twice the nmos for an even rise
-Mmcp0 mq ckm mp0 vdd sg13_lv_pmos w=12u l=0.13u   $ clock pmos on the complementary clock
-Mmdn1 mn1 sqb gnd gnd sg13_lv_nmos w=4u l=0.13u   $ as above
-Mmcn1 mqb ckp mn1 gnd sg13_lv_nmos w=4u l=0.13u   $ as above
-Mmdp1 mp1 sqb vdd vdd sg13_lv_pmos w=12u l=0.13u   $ as above
-Mmcp1 mqb ckm mp1 vdd sg13_lv_pmos w=12u l=0.13u   $ as above
-Mmkp1 mq mqb vdd vdd sg13_lv_pmos w=1u l=0.13u  $ keeper: holds the state while closed, 1/8 of the drive so it flips at once
-Mmkn1 mq mqb gnd gnd sg13_lv_nmos w=0.5u l=0.13u  $ as above
-Mmkp2 mqb mq vdd vdd sg13_lv_pmos w=1u l=0.13u  $ as above
-Mmkn2 mqb mq gnd gnd sg13_lv_nmos w=0.5u l=0.13u  $ as above
-* slave latch: open while ckm is high; sq = not mqb, sqb = not mq
-Msdn0 sn0 mqb gnd gnd sg13_lv_nmos w=4u l=0.13u   $ as above
-Mscn0 sq ckm sn0 gnd sg13_lv_nmos w=4u l=0.13u   $ as above
-Msdp0 sp0 mqb vdd vdd sg13_lv_pmos w=12u l=0.13u   $ as above
-Mscp0 sq ckp sp0 vdd sg13_lv_pmos w=12u l=0.13u   $ as above
-Msdn1 sn1 mq gnd gnd sg13_lv_nmos w=4u l=0.13u   $ as above
-Mscn1 sqb ckm sn1 gnd sg13_lv_nmos w=4u l=0.13u   $ as above
-Msdp1 sp1 mq vdd vdd sg13_lv_pmos w=12u l=0.13u   $ as above
-Mscp1 sqb ckp sp1 vdd sg13_lv_pmos w=12u l=0.13u   $ as above
-Mskp1 sq sqb vdd vdd sg13_lv_pmos w=1u l=0.13u  $ keeper, as in the master
-Mskn1 sq sqb gnd gnd sg13_lv_nmos w=0.5u l=0.13u  $ as above
-Mskp2 sqb sq vdd vdd sg13_lv_pmos w=1u l=0.13u  $ as above
-Mskn2 sqb sq gnd gnd sg13_lv_nmos w=0.5u l=0.13u  $ as above
-Xw1 mq gnd cparasitic c=3f    $ estimated wire load
-Xw2 mqb gnd cparasitic c=3f   $ estimated wire load
-Xw3 sq gnd cparasitic c=3f    $ estimated wire load
-Xw4 sqb gnd cparasitic c=3f   $ estimated wire load
-* phase k = and of two latch outputs, nand2 then three inverters (fan-out about 3 each):
-* lo0 = mq.sqb, lo1 = mq.sq, lo2 = mqb.sq, lo3 = mqb.sqb. the input that starts the pulse drives
-* the inner (slower) nmos, so a phase rises a few ps after its neighbour has fallen.
-Mn0a x0 sqb y0 gnd sg13_lv_nmos w=3u l=0.13u   $ nand2, top device: the input that ends the pulse; 3u + 3u stack is slow on purpose
-Mn0b y0 mq gnd gnd sg13_lv_nmos w=3u l=0.13u   $ bottom device: the input that starts the pulse, its fall (lo rise) is late
-Mp0a x0 mq vdd vdd sg13_lv_pmos w=4u l=0.13u  $ nand2 pull-up, single device: fast rise ends lo early = gap between phases
-Mp0b x0 sqb vdd vdd sg13_lv_pmos w=4u l=0.13u  $ as above
-Mi0ap u0 x0 vdd vdd sg13_lv_pmos w=10u l=0.13u  $ taper 1
-Mi0an u0 x0 gnd gnd sg13_lv_nmos w=5u l=0.13u  $ as above
-Mi0bp v0 u0 vdd vdd sg13_lv_pmos w=32u l=0.13u $ taper 2
-Mi0bn v0 u0 gnd gnd sg13_lv_nmos w=14u l=0.13u $ as above
-Mi0cp lo0 v0 vdd vdd sg13_lv_pmos w=100u l=0.13u $ final driver into about 0.45 pf of switch gates (2 x 104u); pmos sized for the ss rise
-Mi0cn lo0 v0 gnd gnd sg13_lv_nmos w=48u l=0.13u $ strong nmos: fast fall keeps the phases apart
-Xw5 lo0 gnd cparasitic c=20f   $ estimated wire load: route to the mixer
-Mn1a x1 mq y1 gnd sg13_lv_nmos w=3u l=0.13u   $ as for lo0
-Mn1b y1 sq gnd gnd sg13_lv_nmos w=3u l=0.13u   $ as for lo0
-Mp1a x1 sq vdd vdd sg13_lv_pmos w=4u l=0.13u  $ as for lo0
-Mp1b x1 mq vdd vdd sg13_lv_pmos w=4u l=0.13u  $ as for lo0
-Mi1ap u1 x1 vdd vdd sg13_lv_pmos w=10u l=0.13u  $ as for lo0
-Mi1an u1 x1 gnd gnd sg13_lv_nmos w=5u l=0.13u  $ as for lo0
-Mi1bp v1 u1 vdd vdd sg13_lv_pmos w=32u l=0.13u $ as for lo0
-Mi1bn v1 u1 gnd gnd sg13_lv_nmos w=14u l=0.13u $ as for lo0
-Mi1cp lo1 v1 vdd vdd sg13_lv_pmos w=100u l=0.13u $ as for lo0
-Mi1cn lo1 v1 gnd gnd sg13_lv_nmos w=48u l=0.13u $ as for lo0
-Xw6 lo1 gnd cparasitic c=20f   $ as for lo0
-Mn2a x2 sq y2 gnd sg13_lv_nmos w=3u l=0.13u   $ as for lo0
-Mn2b y2 mqb gnd gnd sg13_lv_nmos w=3u l=0.13u   $ as for lo0
-Mp2a x2 mqb vdd vdd sg13_lv_pmos w=4u l=0.13u  $ as for lo0
-Mp2b x2 sq vdd vdd sg13_lv_pmos w=4u l=0.13u  $ as for lo0
-Mi2ap u2 x2 vdd vdd sg13_lv_pmos w=10u l=0.13u  $ as for lo0
-Mi2an u2 x2 gnd gnd sg13_lv_nmos w=5u l=0.13u  $ as for lo0
-Mi2bp v2 u2 vdd vdd sg13_lv_pmos w=32u l=0.13u $ as for lo0
-Mi2bn v2 u2 gnd gnd sg13_lv_nmos w=14u l=0.13u $ as for lo0
-Mi2cp lo2 v2 vdd vdd sg13_lv_pmos w=100u l=0.13u $ as for lo0
-Mi2cn lo2 v2 gnd gnd sg13_lv_nmos w=48u l=0.13u $ as for lo0
-Xw7 lo2 gnd cparasitic c=20f   $ as for lo0
-Mn3a x3 mqb y3 gnd sg13_lv_nmos w=3u l=0.13u   $ as for lo0
-Mn3b y3 sqb gnd gnd sg13_lv_nmos w=3u l=0.13u   $ as for lo0
-Mp3a x3 sqb vdd vdd sg13_lv_pmos w=4u l=0.13u  $ as for lo0
-Mp3b x3 mqb vdd vdd sg13_lv_pmos w=4u l=0.13u  $ as for lo0
-Mi3ap u3 x3 vdd vdd sg13_lv_pmos w=10u l=0.13u  $ as for lo0
-Mi3an u3 x3 gnd gnd sg13_lv_nmos w=5u l=0.13u  $ as for lo0
-Mi3bp v3 u3 vdd vdd sg13_lv_pmos w=32u l=0.13u $ as for lo0
-Mi3bn v3 u3 gnd gnd sg13_lv_nmos w=14u l=0.13u $ as for lo0
-Mi3cp lo3 v3 vdd vdd sg13_lv_pmos w=100u l=0.13u $ as for lo0
-Mi3cn lo3 v3 gnd gnd sg13_lv_nmos w=48u l=0.13u $ as for lo0
-Xw8 lo3 gnd cparasitic c=20f   $ as for lo0
+* master latch (tracks while ckp is high), d = slave output crossed: divide by 2
+Mmc1 ms1 ckp gnd gnd sg13_lv_nmos w=10u l=0.13u   $ clock switch = tail: the rail-to-rail clock steers all of the current, so no bias net; current = vdd / rl
+Mmc2 ms2 ckm gnd gnd sg13_lv_nmos w=10u l=0.13u   $ as above, hold side
+Mmd1 mqb sqb ms1 gnd sg13_lv_nmos w=4u l=0.13u   $ track pair: its gates swing 0.9 v, it switches fully; small to keep the node near 35 ff
+Mmd2 mq sq ms1 gnd sg13_lv_nmos w=4u l=0.13u   $ as above
+Mmh1 mq mqb ms2 gnd sg13_lv_nmos w=4u l=0.13u   $ hold pair, cross-coupled: loop gain well above 1
+Mmh2 mqb mq ms2 gnd sg13_lv_nmos w=4u l=0.13u   $ as above
+XRm1 vdd mq gnd rppd w=2u l=15.4u b=0   $ 2 kohm: 0.5 ma a latch; low level 0.15 v (tt) to 0.19 v (ss), well below the readers' trip
+XRm2 vdd mqb gnd rppd w=2u l=15.4u b=0   $ as above
+* slave latch (tracks while ckm is high), d = master output
+Msc1 ss1 ckm gnd gnd sg13_lv_nmos w=10u l=0.13u   $ as in the master
+Msc2 ss2 ckp gnd gnd sg13_lv_nmos w=10u l=0.13u   $ as in the master
+Msd1 sqb mq ss1 gnd sg13_lv_nmos w=4u l=0.13u   $ as in the master
+Msd2 sq mqb ss1 gnd sg13_lv_nmos w=4u l=0.13u   $ as in the master
+Msh1 sq sqb ss2 gnd sg13_lv_nmos w=4u l=0.13u   $ as in the master
+Msh2 sqb sq ss2 gnd sg13_lv_nmos w=4u l=0.13u   $ as in the master
+XRs1 vdd sq gnd rppd w=2u l=15.4u b=0   $ as in the master
+XRs2 vdd sqb gnd rppd w=2u l=15.4u b=0   $ as in the master
+Xw1 mq gnd cparasitic c=5f   $ estimated wire load
+Xw2 mqb gnd cparasitic c=5f   $ estimated wire load
+Xw3 sq gnd cparasitic c=5f   $ estimated wire load
+Xw4 sqb gnd cparasitic c=5f   $ estimated wire load
+* to cmos: an inverter with its trip point in the low half of the swing, then a buffer (the halves)
+Mcp0 ca mq vdd vdd sg13_lv_pmos w=4u l=0.13u   $ inverter reader: trip near 0.5 v, low in the swing where the resistor rise is steep
+Mcn0 ca mq gnd gnd sg13_lv_nmos w=2.5u l=0.13u   $ 4u/2.5u puts the trip in the low half of the swing
+Mbp0 hm ca vdd vdd sg13_lv_pmos w=6u l=0.13u   $ buffer into two nand inputs (32u of gate), fan-out about 3
+Mbn0 hm ca gnd gnd sg13_lv_nmos w=5u l=0.13u   $ strongish nmos: the halves fall early, a gap between phases
+Mcp1 cb mqb vdd vdd sg13_lv_pmos w=4u l=0.13u   $ as above
+Mcn1 cb mqb gnd gnd sg13_lv_nmos w=2.5u l=0.13u   $ as above
+Mbp1 hmb cb vdd vdd sg13_lv_pmos w=6u l=0.13u   $ as above
+Mbn1 hmb cb gnd gnd sg13_lv_nmos w=5u l=0.13u   $ as above
+Mcp2 cc sq vdd vdd sg13_lv_pmos w=4u l=0.13u   $ as above
+Mcn2 cc sq gnd gnd sg13_lv_nmos w=2.5u l=0.13u   $ as above
+Mbp2 hs cc vdd vdd sg13_lv_pmos w=6u l=0.13u   $ as above
+Mbn2 hs cc gnd gnd sg13_lv_nmos w=5u l=0.13u   $ as above
+Mcp3 cd sqb vdd vdd sg13_lv_pmos w=4u l=0.13u   $ as above
+Mcn3 cd sqb gnd gnd sg13_lv_nmos w=2.5u l=0.13u   $ as above
+Mbp3 hsb cd vdd vdd sg13_lv_pmos w=6u l=0.13u   $ as above
+Mbn3 hsb cd gnd gnd sg13_lv_nmos w=5u l=0.13u   $ as above
+* phase k: nand2 (the input that starts the pulse on the bottom nmos), an inverter, then separate
+* pmos and nmos pre-drivers so that each big final gate is driven on its critical edge by a strong device
+Mn0a x0 hsb n0 gnd sg13_lv_nmos w=8u l=0.13u   $ nand2 top: the input that ends the pulse; 8u + 8u into the 24u inverter
+Mn0b n0 hm gnd gnd sg13_lv_nmos w=8u l=0.13u   $ nand2 bottom: the input that starts it
+Mp0a x0 hm vdd vdd sg13_lv_pmos w=8u l=0.13u   $ nand2 pull-up: 8u so the pulse end is not late at ss (2u stretched it by 140 ps)
+Mp0b x0 hsb vdd vdd sg13_lv_pmos w=8u l=0.13u   $ as above
+Myp0 y0 x0 vdd vdd sg13_lv_pmos w=16u l=0.13u   $ drives both pre-drivers (56u of gate), fan-out about 2.5
+Myn0 y0 x0 gnd gnd sg13_lv_nmos w=8u l=0.13u   $ as above
+Mgpp0 gp0 y0 vdd vdd sg13_lv_pmos w=24u l=0.13u   $ pmos pre-driver: its rise turns the final pmos off
+Mgpn0 gp0 y0 gnd gnd sg13_lv_nmos w=16u l=0.13u   $ its fall turns the final pmos on (lo rise)
+Mgnp0 gn0 y0 vdd vdd sg13_lv_pmos w=12u l=0.13u   $ nmos pre-driver: its rise turns the final nmos on (lo fall)
+Mgnn0 gn0 y0 gnd gnd sg13_lv_nmos w=8u l=0.13u   $ its fall releases lo: must beat the final pmos turning on
+Mfp0 lo0 gp0 vdd vdd sg13_lv_pmos w=100u l=0.13u ng=10   $ final pull-up into 0.47 pf: ss pmos gives 110 ua/um, 100u rises it in about 60 ps
+Mfn0 lo0 gn0 gnd gnd sg13_lv_nmos w=40u l=0.13u ng=4   $ final pull-down, 10u fingers (narrow fingers raise vth)
+Xwl0 lo0 gnd cparasitic c=20f   $ estimated wire load: route to the mixer
+Mn1a x1 hm n1 gnd sg13_lv_nmos w=8u l=0.13u   $ as for lo0
+Mn1b n1 hs gnd gnd sg13_lv_nmos w=8u l=0.13u   $ as for lo0
+Mp1a x1 hs vdd vdd sg13_lv_pmos w=8u l=0.13u   $ as for lo0
+Mp1b x1 hm vdd vdd sg13_lv_pmos w=8u l=0.13u   $ as for lo0
+Myp1 y1 x1 vdd vdd sg13_lv_pmos w=16u l=0.13u   $ as for lo0
+Myn1 y1 x1 gnd gnd sg13_lv_nmos w=8u l=0.13u   $ as for lo0
+Mgpp1 gp1 y1 vdd vdd sg13_lv_pmos w=24u l=0.13u   $ as for lo0
+Mgpn1 gp1 y1 gnd gnd sg13_lv_nmos w=16u l=0.13u   $ as for lo0
+Mgnp1 gn1 y1 vdd vdd sg13_lv_pmos w=12u l=0.13u   $ as for lo0
+Mgnn1 gn1 y1 gnd gnd sg13_lv_nmos w=8u l=0.13u   $ as for lo0
+Mfp1 lo1 gp1 vdd vdd sg13_lv_pmos w=100u l=0.13u ng=10   $ as for lo0
+Mfn1 lo1 gn1 gnd gnd sg13_lv_nmos w=40u l=0.13u ng=4   $ as for lo0
+Xwl1 lo1 gnd cparasitic c=20f   $ as for lo0
+Mn2a x2 hs n2 gnd sg13_lv_nmos w=8u l=0.13u   $ as for lo0
+Mn2b n2 hmb gnd gnd sg13_lv_nmos w=8u l=0.13u   $ as for lo0
+Mp2a x2 hmb vdd vdd sg13_lv_pmos w=8u l=0.13u   $ as for lo0
+Mp2b x2 hs vdd vdd sg13_lv_pmos w=8u l=0.13u   $ as for lo0
+Myp2 y2 x2 vdd vdd sg13_lv_pmos w=16u l=0.13u   $ as for lo0
+Myn2 y2 x2 gnd gnd sg13_lv_nmos w=8u l=0.13u   $ as for lo0
+Mgpp2 gp2 y2 vdd vdd sg13_lv_pmos w=24u l=0.13u   $ as for lo0
+Mgpn2 gp2 y2 gnd gnd sg13_lv_nmos w=16u l=0.13u   $ as for lo0
+Mgnp2 gn2 y2 vdd vdd sg13_lv_pmos w=12u l=0.13u   $ as for lo0
+Mgnn2 gn2 y2 gnd gnd sg13_lv_nmos w=8u l=0.13u   $ as for lo0
+Mfp2 lo2 gp2 vdd vdd sg13_lv_pmos w=100u l=0.13u ng=10   $ as for lo0
+Mfn2 lo2 gn2 gnd gnd sg13_lv_nmos w=40u l=0.13u ng=4   $ as for lo0
+Xwl2 lo2 gnd cparasitic c=20f   $ as for lo0
+Mn3a x3 hmb n3 gnd sg13_lv_nmos w=8u l=0.13u   $ as for lo0
+Mn3b n3 hsb gnd gnd sg13_lv_nmos w=8u l=0.13u   $ as for lo0
+Mp3a x3 hsb vdd vdd sg13_lv_pmos w=8u l=0.13u   $ as for lo0
+Mp3b x3 hmb vdd vdd sg13_lv_pmos w=8u l=0.13u   $ as for lo0
+Myp3 y3 x3 vdd vdd sg13_lv_pmos w=16u l=0.13u   $ as for lo0
+Myn3 y3 x3 gnd gnd sg13_lv_nmos w=8u l=0.13u   $ as for lo0
+Mgpp3 gp3 y3 vdd vdd sg13_lv_pmos w=24u l=0.13u   $ as for lo0
+Mgpn3 gp3 y3 gnd gnd sg13_lv_nmos w=16u l=0.13u   $ as for lo0
+Mgnp3 gn3 y3 vdd vdd sg13_lv_pmos w=12u l=0.13u   $ as for lo0
+Mgnn3 gn3 y3 gnd gnd sg13_lv_nmos w=8u l=0.13u   $ as for lo0
+Mfp3 lo3 gp3 vdd vdd sg13_lv_pmos w=100u l=0.13u ng=10   $ as for lo0
+Mfn3 lo3 gn3 gnd gnd sg13_lv_nmos w=40u l=0.13u ng=4   $ as for lo0
+Xwl3 lo3 gnd cparasitic c=20f   $ as for lo0
 .ends lo_gen

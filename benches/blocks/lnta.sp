@@ -1,11 +1,15 @@
 lnta_block: balun + lnta + bias from the antenna port into the fixed mixer stand-in
-* antenna: emf vs behind one noisy 50 ohm at 290 k; cs 3 pf mim; 0.4 pf canceller stand-in at rfp.
+* antenna: emf vs behind one 50 ohm, made noiseless for .noise: nf = 1 + added / (4 k 290 k 50 ohm), since
+* ngspice's temp= does not set a resistor's noise temperature. cs 3 pf mim as in the top.
+* canceller stand-in at rfp: 0.4 pf of switch drains (code zero) plus an average trimmed code for -10 dbm
+* (0.4 pf, 3 ms of noisy r units at the corner's temperature).
 * load: each output through 10 pf into 50 ohm (mixer input stand-in); gm_db = db(differential output current / emf), siemens.
 vdd vdd 0 {vdd}
 vs emf 0 dc 0 ac 1
-Rant emf rfin 50 temp=16.85
-XCs rfin rfp cap_cmim w=44.5u l=44.5u
-Ccanc rfp 0 0.4p
+Rant emf rfin 50
+XCs rfin rfp cap_cmim w=44.72u l=44.72u
+Ccanc rfp 0 0.8p
+Rcanc rfp 0 333
 xbal rfp 0 sn1 sn2 0 sp1 sp2 vdd balun
 xlnta vdd 0 sn1 sn2 sp1 sp2 outp outm vbn vbp lnta
 xbias vdd 0 iref vbn vbp ibi ibq vcm bias
@@ -32,8 +36,9 @@ let zin = v(rfin) / (-i(vs))
 let s11_db = db((zin - 50) / (zin + 50))
 let gm_db = db((v(lp) - v(lm)) / 50)
 print s11_db gm_db
+alter rant noisy=0
 noise v(lp,lm) vs lin 1 1.2e9 1.2e9
-let nf_db = 10 * log10(inoise_spectrum^2 / (4 * 1.380649e-23 * 290 * 50))
+let nf_db = 10 * log10(1 + inoise_spectrum^2 / (4 * 1.380649e-23 * 290 * 50))
 print nf_db
 .endc
 .end

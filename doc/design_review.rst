@@ -1,0 +1,87 @@
+Design review
+=============
+
+The plan was reviewed twice before and during the first cut: once by three reviewers working by hand
+on the architecture (R1 to R8), and once more on the plan and the specification (S1 to S4). Each
+failing case below held for the plan as reviewed. The severity says what the fault would have done to
+the product: *high* means a row would pass while the circuit or the handset fails.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - R1
+     - The gain-drop reference kept the replica on at the trimmed code with no leakage, so the
+       canceller injected about 2.9 mA into rfp uncancelled and the drop read zero or negative.
+     - high
+     - Reference with the TX source off (leakage and replica zero, resistors kept), same code;
+       the drop is the absolute difference.
+     - rx bench: 1.1 GHz level at rfp in both transients, ``gain_drop_db``
+   * - R2
+     - Conversion gain taken at codes zero overstated the margin by up to 2 dB.
+     - medium
+     - Gain and power at the trimmed code that loads rfp most, chosen by the .ac gain at 1.2 GHz.
+     - rx bench: the four codes, their .ac gains, the codes-zero gain and the code used
+   * - R3
+     - Two definitions of leakage phase that differ by about 58 degrees.
+     - medium
+     - Phase is the leakage EMF's against the replica EMF; size is the Norton current into rfp held
+       at 0 V, in units of full scale.
+     - cancel bench prints each case's set phase, Norton size and code angle;
+       ``tests/test_cases.py``
+   * - R4
+     - Two 50 ohm sources on rfin (a 25 ohm source and a cold pad).
+     - high
+     - One noisy 50 ohm antenna resistor with a series EMF of desired tone plus copied leakage.
+     - port bench: ``port_r_ohm``, ``port_nf_290_db`` (rows port_resistance and port_nf)
+   * - R5
+     - The model's rfp was an ideal current source, 2-6 dB and 14-36 degrees off at full scale.
+     - high
+     - rfp solved as a node with the antenna, LNTA and canceller admittances.
+     - model bench (not built yet; listed as pending)
+   * - R6
+     - The NF budget split did not close for an R-heavy code.
+     - medium
+     - Balun and LNTA at most 3.4 dB at codes zero, canceller 2.0 dB.
+     - nf bench: ``nf_code0_db`` and NF at each trimmed code, every corner
+   * - R7
+     - CI time undercounted; a reading with alterparam and reset cost about 2 s.
+     - medium
+     - Codes as sources changed with alter, no reset, a code read once per search.
+     - cancel bench prints ``readings_max``; the README records the wall time of the quoted run
+   * - R8
+     - The divider might not reach the 2 GHz band edge (a 4 GHz clock) at the slow corner.
+     - high
+     - lo_gen must divide a 4.0 GHz clock at every corner.
+     - lo_gen bench, row lo_gen_fmax (at least 4.0 GHz)
+   * - S1
+     - The production search at full TX power puts up to 3.8 V of baseband residual on a TIA that
+       clips near 0.7 V, so the four quadrant readings can be almost equal and the sign of R chosen
+       wrongly, while every linear reading passes.
+     - high
+     - The search runs with the TX level backed off by 26 dB and reads its result and the eight
+       neighbours again at full level; a target that clips raises ``ClippedReading``. The model's
+       clipping comes with the model.
+     - ``tests/test_search.py`` (backoff with a clipping target); model part pending
+   * - S2
+     - The TIA has a second stable state with inputs and outputs at vdd when vdd comes up before
+       the bias.
+     - high
+     - A start-up device pulls the TIA inputs down while the output mean sits above about 0.8 V.
+     - tia_startup bench at every corner, row tia_startup
+   * - S3
+     - NF referred to an antenna resistor at the corner's temperature reads 0.7 dB low at 85 C.
+     - medium
+     - NF is taken with the antenna resistor noiseless, as 1 + added noise over 4 k 290 K 50 ohm.
+     - nf bench at every corner; port bench ``port_nf_290_db``
+   * - S4
+     - The canceller's loading of the desired path (about 1 dB) was counted as cancellation.
+     - medium
+     - x_off is taken at the same trimmed code with the replica EMF at zero, its resistors kept,
+       for the cancellation and width rows.
+     - cancel bench: ``cancel_db`` and, for comparison, ``cancel_code0_db``
