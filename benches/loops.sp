@@ -48,10 +48,10 @@ vfp t_fp t_outp dc 0 ac 0
 vfm t_fm t_outm dc 0 ac 0
 ifp 0 t_outp dc 0 ac 0
 ifm 0 t_outm dc 0 ac 0
-xrfp t_fp t_inm 0 rppd w=4u l=10.8u b=0
-xcfp t_fp t_inm cap_cmim w=86u l=86u
-xrfm t_fm t_inp 0 rppd w=4u l=10.8u b=0
-xcfm t_fm t_inp cap_cmim w=86u l=86u
+xrfp t_fp t_inm 0 rppd w=4u l=18.2u b=0
+xcfp t_fp t_inm cap_cmim w=66.5u l=66.5u
+xrfm t_fm t_inp 0 rppd w=4u l=18.2u b=0
+xcfm t_fm t_inp cap_cmim w=66.5u l=66.5u
 * cmfb loop probes, in the sense resistors
 vsp t_sp t_outp dc 0 ac 0
 vsm t_sm t_outm dc 0 ac 0

@@ -11,7 +11,16 @@ from trim.spice_target import pins
 
 DESIRED_EMF = math.sqrt(8 * 50 * 1e-7)  # -40 dBm available at 50 ohm, volts peak
 CLOCK_HZ = 2.4e9  # twice the 1.2 GHz LO
-START, STOP, STEP = 150e-9, 250e-9, 10e-12  # window of whole 10 MHz and 1.2 GHz periods after settling
+START, STOP, STEP = 40e-9, 140e-9, 10e-12  # one 10 MHz period, 120 LO cycles, after 40 ns of settling
+
+
+# first guesses for the high-impedance bias nodes, as in frontend.inc
+NODESETS = """.nodeset v(xdut.xlnta.gn1)=0.6 v(xdut.xlnta.gn2)=0.6 v(xdut.xlnta.gp1)=0.55 v(xdut.xlnta.gp2)=0.55
+.nodeset v(xdut.lnp)=0.6 v(xdut.lnm)=0.6 v(xdut.xlnta.vcmfb)=0.55 v(xdut.xlnta.sns)=0.45 v(xdut.xlnta.ref)=0.43
+.nodeset v(xdut.xlnta.tail)=0.85 v(xdut.xlnta.da)=0.35 v(xdut.vbn)=0.6 v(xdut.vbp)=0.6 v(xdut.vcm)=0.35 v(iref)=0.48
+.nodeset v(xdut.bip)=0.35 v(xdut.bim)=0.35 v(xdut.bqp)=0.35 v(xdut.bqm)=0.35
+.nodeset v(bbi_p)=0.35 v(bbi_m)=0.35 v(bbq_p)=0.35 v(bbq_m)=0.35
+.nodeset v(xdut.xtia_i.n1p)=0.5 v(xdut.xtia_i.n1m)=0.5 v(xdut.xtia_q.n1p)=0.5 v(xdut.xtia_q.n1m)=0.5"""
 
 
 def transient_deck(code, tx, replica):
@@ -40,6 +49,10 @@ cbim bbi_m 0 1p
 cbqp bbq_p 0 1p
 cbqm bbq_m 0 1p
 .ic v(xdut.xlo.mq)=0
+{NODESETS}
+* ngspice's default tolerance for the transients alone: 1e-4 took 2.7 times the time for the same
+* 10 MHz tone (scratch run of 5 ns, 1444 against 726 timepoints)
+.option reltol=1e-3
 .end
 """
 
@@ -57,15 +70,15 @@ def run_transient(session, name, code, tx, replica):
     with open(path, "w") as handle:
         handle.write(transient_deck(code, tx, replica))
     session.command(f"source {path}")
-    session.command("save bbi_p bbi_m bbq_p bbq_m rfp i(vsup)")
-    session.command(f"tran {STEP:g} {STOP:g} 0 {STEP:g}")
+    session.command("save bbi_p bbi_m bbq_p bbq_m xdut.rfp i(vsup)")
+    session.command(f"tran {STEP:g} {STOP:g} 0 {2 * STEP:g}")
     time = session.vector("time")
     baseband_i = session.vector("bbi_p") - session.vector("bbi_m")
     baseband_q = session.vector("bbq_p") - session.vector("bbq_m")
     figures = {
         "gain_i": 20 * math.log10(abs(tone(time, baseband_i, 10e6)) / (DESIRED_EMF / 2)),
         "gain_q": 20 * math.log10(abs(tone(time, baseband_q, 10e6)) / (DESIRED_EMF / 2)),
-        "rfp_1g1_mv": 1e3 * abs(tone(time, session.vector("rfp"), 1.1e9)),
+        "rfp_1g1_mv": 1e3 * abs(tone(time, session.vector("xdut.rfp"), 1.1e9)),
         "residual_100m_mv": 1e3 * abs(tone(time, baseband_i, 100e6)),
         "power_mw": -1e3 * float(environment("SIGNOFF_VDD")) * np.mean(np.interp(np.arange(START, STOP, STEP), time, session.vector("i(vsup)"))),
     }

@@ -13,27 +13,27 @@
 xrs vdd gnd r_s r_sb canc_inv
 xcs vdd gnd c_s c_sb canc_inv
 
-* group drivers: plus branches take b and not s, minus branches b and s
-xrp4 vdd gnd r_b4 r_sb rp4 rpb4 canc_steer
-xrm4 vdd gnd r_b4 r_s rm4 rmb4 canc_steer
-xrp3 vdd gnd r_b3 r_sb rp3 rpb3 canc_steer
-xrm3 vdd gnd r_b3 r_s rm3 rmb3 canc_steer
-xrp2 vdd gnd r_b2 r_sb rp2 rpb2 canc_steer
-xrm2 vdd gnd r_b2 r_s rm2 rmb2 canc_steer
-xrp1 vdd gnd r_b1 r_sb rp1 rpb1 canc_steer
-xrm1 vdd gnd r_b1 r_s rm1 rmb1 canc_steer
-xrp0 vdd gnd r_b0 r_sb rp0 rpb0 canc_steer
-xrm0 vdd gnd r_b0 r_s rm0 rmb0 canc_steer
-xcp4 vdd gnd c_b4 c_sb cp4 cpb4 canc_steer
-xcm4 vdd gnd c_b4 c_s cm4 cmb4 canc_steer
-xcp3 vdd gnd c_b3 c_sb cp3 cpb3 canc_steer
-xcm3 vdd gnd c_b3 c_s cm3 cmb3 canc_steer
-xcp2 vdd gnd c_b2 c_sb cp2 cpb2 canc_steer
-xcm2 vdd gnd c_b2 c_s cm2 cmb2 canc_steer
-xcp1 vdd gnd c_b1 c_sb cp1 cpb1 canc_steer
-xcm1 vdd gnd c_b1 c_s cm1 cmb1 canc_steer
-xcp0 vdd gnd c_b0 c_sb cp0 cpb0 canc_steer
-xcm0 vdd gnd c_b0 c_s cm0 cmb0 canc_steer
+* group drivers: plus branches take b and not s, minus branches b and s (k = s, k = not s)
+xrp4 vdd gnd r_b4 r_s rp4 rpb4 canc_steer
+xrm4 vdd gnd r_b4 r_sb rm4 rmb4 canc_steer
+xrp3 vdd gnd r_b3 r_s rp3 rpb3 canc_steer
+xrm3 vdd gnd r_b3 r_sb rm3 rmb3 canc_steer
+xrp2 vdd gnd r_b2 r_s rp2 rpb2 canc_steer
+xrm2 vdd gnd r_b2 r_sb rm2 rmb2 canc_steer
+xrp1 vdd gnd r_b1 r_s rp1 rpb1 canc_steer
+xrm1 vdd gnd r_b1 r_sb rm1 rmb1 canc_steer
+xrp0 vdd gnd r_b0 r_s rp0 rpb0 canc_steer
+xrm0 vdd gnd r_b0 r_sb rm0 rmb0 canc_steer
+xcp4 vdd gnd c_b4 c_s cp4 cpb4 canc_steer
+xcm4 vdd gnd c_b4 c_sb cm4 cmb4 canc_steer
+xcp3 vdd gnd c_b3 c_s cp3 cpb3 canc_steer
+xcm3 vdd gnd c_b3 c_sb cm3 cmb3 canc_steer
+xcp2 vdd gnd c_b2 c_s cp2 cpb2 canc_steer
+xcm2 vdd gnd c_b2 c_sb cm2 cmb2 canc_steer
+xcp1 vdd gnd c_b1 c_s cp1 cpb1 canc_steer
+xcm1 vdd gnd c_b1 c_sb cm1 cmb1 canc_steer
+xcp0 vdd gnd c_b0 c_s cp0 cpb0 canc_steer
+xcm0 vdd gnd c_b0 c_sb cm0 cmb0 canc_steer
 
 * estimated wire loads: rfp and replica buses run along both arrays
 xwrfp rfp gnd cparasitic c=150f
@@ -140,14 +140,20 @@ xwp np gnd cparasitic c=2f   ; estimated wire load
 xwm nm gnd cparasitic c=2f   ; estimated wire load
 .ends canc_cunit
 
-* group driver: enb = not (b and s), en = b and s; each line drives up to 16 switch gates (0.2 pF)
-.subckt canc_steer vdd gnd b s en enb
-m1 enb b x gnd sg13_lv_nmos w=2u l=0.13u
-m2 x s gnd gnd sg13_lv_nmos w=2u l=0.13u
-m3 enb b vdd vdd sg13_lv_pmos w=2u l=0.13u
-m4 enb s vdd vdd sg13_lv_pmos w=2u l=0.13u
-m5 en enb gnd gnd sg13_lv_nmos w=2u l=0.13u
-m6 en enb vdd vdd sg13_lv_pmos w=4u l=0.13u
+* group driver: en = b and not k = nor(not b, k), enb = not en; k is the sign for the plus
+* branches and its complement for the minus ones. a nor of inverted inputs, not a nand: ngspice's
+* operating point from an all-zero guess needed gmin stepping at every code with a sign bit set
+* through the nand's stack, and settles this form directly (0.2 s against 0.6-2 s a reading).
+* each line drives 16 switch gates (about 0.2 pF); the code is static, so speed is no concern.
+.subckt canc_steer vdd gnd b k en enb
+m1 bb b gnd gnd sg13_lv_nmos w=1u l=0.13u
+m2 bb b vdd vdd sg13_lv_pmos w=2u l=0.13u
+m3 en bb gnd gnd sg13_lv_nmos w=2u l=0.13u
+m4 en k gnd gnd sg13_lv_nmos w=2u l=0.13u
+m5 y bb vdd vdd sg13_lv_pmos w=4u l=0.13u   ; series pair: 2u effective pull-up, 0.2 pF in well under 1 ns
+m6 en k y vdd sg13_lv_pmos w=4u l=0.13u
+m7 enb en gnd gnd sg13_lv_nmos w=2u l=0.13u
+m8 enb en vdd vdd sg13_lv_pmos w=4u l=0.13u
 .ends canc_steer
 
 .subckt canc_inv vdd gnd a y

@@ -3,7 +3,7 @@
 *        lo1 lags lo0 by a quarter lo period) driving the mixer gates (about 0.47 pf a phase).
 * resistor-loaded current-mode master-slave divider clocked straight by the rail-to-rail clock,
 * near-rail outputs read by inverters; phase k = nand2 of two halves, split pmos/nmos pre-drivers.
-* budget: 8 mW at a 2.4 ghz clock, divide 4 ghz at every corner (this cut: 8.9 mW, 3.5 ghz). no reset.
+* budget: 8 mW at a 2.4 ghz clock, divide 4 ghz at every corner (this cut: 8.9 mW tt; 3.5-4.25 ghz). no reset.
 .subckt lo_gen vdd gnd ckp ckm lo0 lo1 lo2 lo3
 * master latch (tracks while ckp is high), d = slave output crossed: divide by 2
 Mmc1 ms1 ckp gnd gnd sg13_lv_nmos w=10u l=0.13u   $ clock switch = tail: the rail-to-rail clock steers all of the current, so no bias net; current = vdd / rl

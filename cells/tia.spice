@@ -1,6 +1,6 @@
 * tia: baseband transimpedance amplifier, one per quadrature branch of the mixer
 * fully differential two-stage Miller OTA (pmos input pair, nmos common-source second stage),
-* cmfb to vcm on the first-stage loads, r_f 700 ohm || c_f 11.4 pf (20 mhz) from each output to the opposite input
+* cmfb to vcm on the first-stage loads, r_f 1.2 kohm || c_f 6.6 pf (20 mhz) from each output to the opposite input
 * ports: vdd gnd inp inm outp outm vcm ibias (20 ua flows into ibias; vcm is a gate, no dc current)
 * budget 2 ma from vdd at typical; input and output common mode 0.35 v; +-0.25 v per output side
 .subckt tia vdd gnd inp inm outp outm vcm ibias
@@ -24,13 +24,13 @@ XC1 outp cz1 cap_cmim w=40u l=40u $ cc 2.5 pf
 XR1 cz1 n1p gnd rppd w=2u l=2u b=0 $ rz about 300 ohm pushes the rhp zero out
 XC2 outm cz2 cap_cmim w=40u l=40u $ cc 2.5 pf
 XR2 cz2 n1m gnd rppd w=2u l=2u b=0 $ rz matched
-* feedback network: r_f 700 ohm, c_f 11.4 pf, pole at 20 mhz
-XR3 outp inm gnd rppd w=4u l=10.8u b=0 $ r_f 700 ohm; 4u wide for matching and current
-XC3 outp inm cap_cmim w=86u l=86u $ c_f 11.4 pf
-XR4 outm inp gnd rppd w=4u l=10.8u b=0 $ r_f
-XC4 outm inp cap_cmim w=86u l=86u $ c_f
+* feedback network: r_f 1.2 kohm, c_f 6.6 pf, pole at 20 mhz
+XR3 outp inm gnd rppd w=4u l=18.2u b=0 $ r_f 1.2 kohm sets the conversion gain (about 26 dB at typical); 4u wide for matching
+XC3 outp inm cap_cmim w=66.5u l=66.5u $ c_f 6.6 pf
+XR4 outm inp gnd rppd w=4u l=18.2u b=0 $ r_f
+XC4 outm inp cap_cmim w=66.5u l=66.5u $ c_f
 * cmfb: resistive sense of the output mean, pmos pair against vcm, nmos diodes; cmc steers m8/m9
-XR5 outp cms gnd rppd w=0.5u l=38u b=0 $ 20 kohm sense, light against 700 ohm r_f
+XR5 outp cms gnd rppd w=0.5u l=38u b=0 $ 20 kohm sense, light against the 1.2 kohm r_f
 XR6 outm cms gnd rppd w=0.5u l=38u b=0 $ 20 kohm sense
 M14 ctail pb vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4 $ cmfb tail 80 ua = 4 units: gm sets the static cm error
 M15 cmc cms ctail ctail sg13_lv_pmos w=16u l=0.3u ng=2 $ sense side, 40 ua at gm/id 13

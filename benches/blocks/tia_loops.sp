@@ -22,10 +22,10 @@ vfp fp outp dc 0 ac 0
 vfm fm outm dc 0 ac 0
 ifp 0 outp dc 0 ac 0
 ifm 0 outm dc 0 ac 0
-xrfp fp inm 0 rppd w=4u l=10.8u b=0
-xcfp fp inm cap_cmim w=86u l=86u
-xrfm fm inp 0 rppd w=4u l=10.8u b=0
-xcfm fm inp cap_cmim w=86u l=86u
+xrfp fp inm 0 rppd w=4u l=18.2u b=0
+xcfp fp inm cap_cmim w=66.5u l=66.5u
+xrfm fm inp 0 rppd w=4u l=18.2u b=0
+xcfm fm inp cap_cmim w=66.5u l=66.5u
 * cmfb loop probes, in the sense resistors
 vsp sp outp dc 0 ac 0
 vsm sm outm dc 0 ac 0

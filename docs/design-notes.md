@@ -33,3 +33,65 @@ another deck is named.
   antenna resistor made noiseless (`alter rant noisy=0`) as F = 1 + added noise / (4 k 290 K 50 ohm),
   so the source's temperature never enters; the self-check scales a 50 ohm load at the corner's
   temperature to 290 K and reads 3.0103 dB at typical and slow.
+
+## Front end (balun, LNTA, bias)
+
+- **First balun guess mismatched.** S11 -2 dB and NF 6.2 dB at 1.2 GHz with a 2.4 nH primary and 0.5 nH
+  secondary halves (lnta_block, typical). Cause: the two 25 ohm CG inputs need a step-up of about 1.7:1
+  and the secondaries must resonate the pairs' gate-source load. Fix: swept in a copy of the bench.
+- **Match centred on codes zero.** nf_code0_db 3.03 but nf_db 5.50 and S11 -7.7 dB at the trimmed codes
+  (nf, typical). Cause: a trimmed code adds 0.2-0.6 pF at rfp besides its conductance; a 9.5 nH primary
+  left rfin at 68 - j50 ohm. Fix: primary 5.5 nH (its shunt inductance absorbs the average trimmed
+  capacitance, and its Q-10 loss drops from 7.2 to 4.2 ohm), secondaries 2.47 nH. nf_db 4.58 at typical,
+  5.35 at slow; S11 -10.9 dB at typical. Open: S11 -9.2 dB at fast (stretch row).
+- **vbn mirror 11% high**, then the LNTA 3.80 mA a branch instead of 4.0 (lnta_block operating point).
+  Cause: the PMOS feed's VSD against its diode's at L = 1 um, and the 24-finger LNTA device running 5%
+  under the lone diode finger. Fix: the feed trimmed to 118 um; 3.98 mA a branch, gm/ID 10.0.
+- **TIA bias currents 22.6 uA instead of 20 uA** at a 0.35 V TIA pin (VSD 0.85 V against the diode's
+  0.53 V). Fix: 13.4 um outputs. Open: cascodes would make them independent of the pin voltage.
+- **LNTA output common mode 0.618 V** against 0.600 V: the CMFB amplifier's systematic offset. Fix:
+  reference divider 52k over 30k.
+- **The LNTA's CMFB loop has no cut reachable from a bench** without an ideal probe inside the block.
+  Fix: the loops bench takes its return ratio by Blackman's impedance formula at the CMFB output,
+  checked once against a Tian probe in a scratch copy with the node split (7.20 MHz, -107.6 deg, 44.8 dB
+  both ways).
+- **rppd noise** was checked before any NF relied on it: a 2.639 kohm rppd gives 6.614 nV/rtHz in
+  .noise, the 4kTR value (scratch deck, typical).
+
+## Mixer and LO generator
+
+- **Planned mixer switch too weak.** 65 um in 5 um fingers measured 36 ohm at slow (limit 20 ohm): narrow
+  fingers raise the threshold in this model. Fix: 104 um in 13 um fingers, 19 ohm at slow. Cost: about
+  0.47 pF of gate a phase, not 0.2 pF, which drives the LO generator's power.
+- **LO phases overlapped with ratioed latches** (duty 31-34%, 0.96 V at the crossings, 2.4 GHz, typical).
+  Cause: NMOS-written latches fall fast and rise late. Fix: C2MOS latches in the first cut.
+- **First cut failed at slow.** C2MOS divider, NAND2 phase logic and a three-inverter taper reached
+  3.25 GHz at typical but failed the 2.4 GHz clock at slow (lo_gen). Causes: the two rails of the
+  pseudo-differential latches form a ring with a stuck state at ss, the kit's PMOS gives 110 uA/um at ss
+  against 286 uA/um for the NMOS, and a fixed non-overlap skew eats the 25% pulse as edges slow down.
+- **Second cut, each phase timed from a clock half, was worse** (3.0 GHz at typical, 0.92 V pulses at
+  slow, 10.1 mW). Cause: the final PMOS must be about 160 um for 0.47 pF at ss, and its own gate is
+  nearly the mixer's, so the taper ends at a fan-out near 1. Not installed.
+- **Third cut (installed): resistor-loaded NMOS master-slave divider clocked directly by the rail-to-rail
+  clock**, inverter readers, NAND2 phases and split pre-drivers. It passes the 2.4 GHz clock at every
+  corner; fmax 3.75 GHz at typical and slow, 3.5 at slow_cold, 4.25 at fast; 8.9 mW at typical. A
+  mirror-biased tail starved at 1.14 V first, so the clock switch is the tail. Open: the 50% halves move
+  with corner (43-48% at tt, 53-54% at ss) because the readers trip on the slow resistor-pulled rise,
+  which limits fmax below the 4.0 GHz row.
+
+## TIA
+
+- **Output common mode 0.42 V** instead of 0.35 V (tia_block). Cause: half of the first-stage load was a
+  fixed mirror share with ratio errors of 18-40% from narrow single fingers. Fix: mirrors drawn as equal
+  fingers, CMFB pair at 40 uA a side.
+- **A second stable state at an output common mode of 0.69 V** (tia_loops operating point). Cause: with a
+  fixed share of the first-stage load, the CMFB could not lift the first-stage outputs once the inputs
+  were high. Fix: all first-stage load current steered by the CMFB.
+- **The receiver's stuck state at vdd is real**: with the start-up pull-downs disabled, inputs and outputs
+  held at vdd while ibias is off stay there when ibias arrives (tia_startup, typical, a copy of the cell).
+  A bench that started from `.ic` with `uic` recovered even without the fix, because the kick moved the
+  floating first-stage nodes, so it proved nothing. Fix: a skewed inverter pair senses the output mean and
+  pulls both inputs down while it sits above about 0.8 V; the bench takes its held state from an
+  operating point. startup_ok = 1 at every corner.
+- **The TIA's operating point needs first guesses** (gmin and source stepping fail, ngspice falls back
+  to a transient operating point). Fix: `.nodeset` of inputs, outputs and first-stage nodes in its benches.
