@@ -140,11 +140,9 @@ xwp np gnd cparasitic c=2f   ; estimated wire load
 xwm nm gnd cparasitic c=2f   ; estimated wire load
 .ends canc_cunit
 
-* group driver: en = b and not k = nor(not b, k), enb = not en; k is the sign for the plus
-* branches and its complement for the minus ones. a nor of inverted inputs, not a nand: ngspice's
-* operating point from an all-zero guess needed gmin stepping at every code with a sign bit set
-* through the nand's stack, and settles this form directly (0.2 s against 0.6-2 s a reading).
-* each line drives 16 switch gates (about 0.2 pF); the code is static, so speed is no concern.
+* group driver: en = b and not k, as nor(not b, k); enb = not en. k is the sign for the plus
+* branches and its complement for the minus ones. each line drives 16 switch gates (about 0.2 pF);
+* the code is static, so speed is no concern.
 .subckt canc_steer vdd gnd b k en enb
 m1 bb b gnd gnd sg13_lv_nmos w=1u l=0.13u
 m2 bb b vdd vdd sg13_lv_pmos w=2u l=0.13u
