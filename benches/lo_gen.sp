@@ -34,7 +34,8 @@ foreach f 2.4 2.0 2.25 2.5 2.75 3.0 3.25 3.5 3.75 4.0 4.25 4.5 4.75 5.0 5.25 5.5
   let tstop = 40 * tck
   tran $&tstep $&tstop 0 $&tstep
   linearize
-  let w = time ge (24 * tck)
+  * window of exactly 8 LO periods, half open, so that a rise on its edge is counted once
+  let w = (time ge (24 * tck)) * (time lt (40 * tck - tstep / 2))
   let vh = v(vdd)[0] / 2
   let n = length(time)
   if $first = 1

@@ -2,11 +2,14 @@
 that loads rfp most; four trims on the front end (.ac), then a TX-off and a TX-on transient."""
 
 import math
+import multiprocessing
 import os
+from concurrent.futures import ProcessPoolExecutor
 
 import numpy as np
 
 from frontend import ROOT, environment, open_front_end, reflection, trim_at_phases
+from trim.ngspice import Session
 from trim.spice_target import pins
 
 DESIRED_EMF = math.sqrt(8 * 50 * 1e-7)  # -40 dBm available at 50 ohm, volts peak
@@ -68,12 +71,13 @@ def tone(time, signal, frequency):
     return 2 * np.mean(samples * np.exp(-2j * math.pi * frequency * grid))
 
 
-def run_transient(session, name, code, tx, replica):
+def run_transient(name, code, tx, replica):
+    """One transient in an ngspice session of its own."""
     folder = environment("SIGNOFF_DIR")
     path = os.path.join(folder, f"{name}.sp")
     with open(path, "w") as handle:
         handle.write(transient_deck(code, tx, replica))
-    session.command(f"source {path}")
+    session = Session(path, os.path.join(folder, f"{name}.ngspice.log"))
     session.command("save bbi_p bbi_m bbq_p bbq_m xdut.rfp i(vsup)")
     session.command(f"tran {STEP:g} {STOP:g} 0 {2 * STEP:g}")
     time = session.vector("time")
@@ -104,8 +108,10 @@ def main():
     _, phase, tx, code = chosen
     print(f"transients at code R {code[0]:+d} C {code[1]:+d} (leakage at {phase} deg), the lowest .ac gain")
 
-    off = run_transient(session, "rx_tx_off", code, 0j, False)
-    on = run_transient(session, "rx_tx_on", code, tx, True)
+    # the two transients run side by side, each in a process and an ngspice of its own
+    with ProcessPoolExecutor(2, mp_context=multiprocessing.get_context("spawn")) as pool:
+        jobs = [pool.submit(run_transient, "rx_tx_off", code, 0j, False), pool.submit(run_transient, "rx_tx_on", code, tx, True)]
+        off, on = (job.result() for job in jobs)
     for name, figures in (("tx_off", off), ("tx_on", on)):
         print(f"{name}: gain I {figures['gain_i']:.3f} dB, Q {figures['gain_q']:.3f} dB, 1.1 GHz at rfp "
               f"{figures['rfp_1g1_mv']:.3f} mV, 100 MHz at bbi {figures['residual_100m_mv']:.3f} mV, {figures['power_mw']:.3f} mW")

@@ -10,12 +10,14 @@ another deck is named.
   Cause: the LNTA's and bias's high-impedance nodes (CMFB amplifier, gate bias) start from 0 V at every
   operating point. Fix: `.nodeset` first guesses for those nodes in `benches/frontend.inc`; the
   solution is unchanged.
-- **Codes with a sign bit and a magnitude bit set still need gmin stepping.** With the fix above,
-  readings at such codes take 1.3 s (typical) to 2.3 s (slow) against 0.2 s at codes with positive
-  signs (scratch decks of the canceller alone and of its group driver alone). Cause: the PSP model's
-  Newton iteration from an all-zero guess does not settle a pass device whose gate is driven by the
-  sign inverter; NAND and transmission-gate decoders both showed it, an NMOS-only pass did not (but
-  gives a degraded high level). Open: readings are priced at the slower figure in the CI budget.
+- **Codes with a sign bit set still needed gmin stepping.** With the fix above, readings at such codes
+  took 1.3 s (typical) to 2.3 s (slow), and a cancel run 9 to 13 minutes (cancel, typical and
+  slow_cold). Cause: the kit's MOS model, evaluated through OSDI, does not settle the decode logic by
+  plain Newton iteration from an all-zero guess; the group driver's NAND and a transmission-gate
+  form both showed it (scratch decks of the driver alone). Fix: the group driver became a NOR of the
+  inverted bit and the sign, and `benches/frontend.inc` gives the decode nodes their codes-zero
+  levels as first guesses; every reading then settles directly, at every corner (0.2 to 0.45 s;
+  scratch deck of the front end at slow_cold). The trim at slow went from 85 s to 18 s.
 - **Readings slowed down as a search went on** (0.15 s at the first reading, 0.7 s at the 160th,
   scratch deck). Cause: ngspice keeps every analysis's plot. Fix: `destroy all` after each reading.
 - **The shared ngspice library ran without the kit's models** ("Unknown model type psp103va").
@@ -72,12 +74,21 @@ another deck is named.
 - **Second cut, each phase timed from a clock half, was worse** (3.0 GHz at typical, 0.92 V pulses at
   slow, 10.1 mW). Cause: the final PMOS must be about 160 um for 0.47 pF at ss, and its own gate is
   nearly the mixer's, so the taper ends at a fan-out near 1. Not installed.
-- **Third cut (installed): resistor-loaded NMOS master-slave divider clocked directly by the rail-to-rail
-  clock**, inverter readers, NAND2 phases and split pre-drivers. It passes the 2.4 GHz clock at every
-  corner; fmax 3.75 GHz at typical and slow, 3.5 at slow_cold, 4.25 at fast; 8.9 mW at typical. A
-  mirror-biased tail starved at 1.14 V first, so the clock switch is the tail. Open: the 50% halves move
-  with corner (43-48% at tt, 53-54% at ss) because the readers trip on the slow resistor-pulled rise,
-  which limits fmax below the 4.0 GHz row.
+- **Third cut: resistor-loaded NMOS master-slave divider clocked directly by the rail-to-rail clock**,
+  inverter readers, NAND2 phases and split pre-drivers. It passed the 2.4 GHz clock at every corner,
+  but fmax was 3.75 GHz at typical and slow, 3.5 at slow_cold, and it drew 8.9 mW at typical. A
+  mirror-biased tail starved at 1.14 V first, so the clock switch is the tail. Cause of the fmax
+  limit: the 50% halves moved with corner (43-48% at tt, 53-54% at ss) because the readers tripped on
+  the slow resistor-pulled rise.
+- **Fourth cut (installed): each phase is its clock half gated by a divider node that is steady
+  around it** (lo0 = ckp and sqb, lo1 = ckm and mq, lo2 = ckp and sq, lo3 = ckm and mqb), so both
+  edges of a phase come from the same clock edges; two driver stages instead of six. fmax 5.25 GHz at
+  typical, 4.25 at slow and slow_cold, 6.25 at fast; 6.2 mW at typical; duty 23.5-24.5% at 2.4 GHz at
+  every corner (lo_gen, each corner). On the way: timing phases from the divider's falls through
+  inverter chains came out 12% wide at slow; an inverter between the divider node and the NAND made
+  the enable late at 4 GHz; a four-stage taper ate the pulse at slow (3.25 GHz); 1.6 kohm loads
+  stopped dividing at slow under the enable load, so the loads are 1.3 kohm. Cost: each clock input
+  now carries about 0.2 pF, about 1 mW from the clock source at 2.4 GHz, outside the power row.
 
 ## TIA
 
@@ -95,3 +106,26 @@ another deck is named.
   operating point. startup_ok = 1 at every corner.
 - **The TIA's operating point needs first guesses** (gmin and source stepping fail, ngspice falls back
   to a transient operating point). Fix: `.nodeset` of inputs, outputs and first-stage nodes in its benches.
+- **Conversion gain only 22.0 dB at typical with R_F = 700 ohm** (scratch transient of the whole
+  receiver, 200 ns, a 100 ns window after 20 to 100 ns gave the same figure within 0.07 dB), against
+  a 20 dB limit that must hold at every corner. Cause: the mixer's current conversion (0.39 of the RF
+  current into the TIA's virtual ground, mixer_block) and the canceller's loading at the trimmed code
+  (1.3 dB) left less than the plan's 28 dB. Fix: R_F 1.2 kohm, C_F 6.6 pF for the same 20 MHz pole
+  (+4.7 dB); tia_block gives 67.4 dBohm and 21.2 MHz, loops 76.7 and 66.3 deg.
+
+## Receiver bench
+
+- **The whole-receiver transient ran at 10 s a nanosecond** (rx, typical, 15 ns scratch run:
+  4336 timepoints, 90% of the time in device evaluation). Fixes: the transients alone run at
+  ngspice's default reltol of 1e-3 (726 against 1444 timepoints for 5 ns), with first guesses for
+  the operating point; the receiver settles within 40 ns, so the window is 40 to 140 ns (one 10 MHz
+  period, 120 LO cycles).
+- **The rx bench read a vector that did not exist** (`rfp`, which is `xdut.rfp` in the top) only after
+  both transients, losing a 17-minute run. Fix: the name; the deck is now tried with a 0.3 ns
+  transient before a long run.
+- **The loops bench read the LNTA's CMFB margin as 47.6 deg at fast** (first whole sign-off run).
+  Cause: its operating point had fallen back to a transient one, left unsettled. Fix: the first
+  guesses of `frontend.inc` in `loops.sp` too; fast then reads 68.9 deg. Open: at slow_cold the
+  operating point still falls back, and the LNTA's CMFB loop has only 12 dB of loop gain at DC
+  there (44.6 dB at typical; its NMOS mirror load runs at 0.40 V of gate drive at -40 C), giving
+  49.6 deg and an output common mode of 0.559 V against 0.600 V.
