@@ -31,9 +31,55 @@ inductor model for ngspice).
   iref (20 uA) -> bias -> vbn, vbp, TIA currents, vcm
 ```
 
+## Ports
+
+| port | direction | function |
+|---|---|---|
+| vdd, gnd | supply | 1.14 to 1.26 V |
+| rfin | input | antenna, 50 ohm, 1 to 2 GHz |
+| txp, txm | input | TX replica, +6 dBm available differential behind 2 x 50 ohm; the canceller loads each side with about 110 ohm at every code |
+| ckp, ckm | input | complementary rail-to-rail clock at twice the LO (2.4 GHz for a 1.2 GHz LO, up to 4 GHz); about 0.2 pF each |
+| iref | input | 20 uA into the pin, from the chip's bias block |
+| r_s, r_b4..r_b0 | input | R-DAC sign and magnitude (CMOS levels, static) |
+| c_s, c_b4..c_b0 | input | C-DAC sign and magnitude |
+| bbi_p, bbi_m, bbq_p, bbq_m | output | I and Q baseband, common mode 0.35 V, 20 MHz bandwidth |
+
+A code R = +k steers the TX+ branches of k R units to the LNTA's input (r_s = 0); R = -k steers the
+TX- branches (r_s = 1). C likewise.
+
 ## Results
 
-RESULTS_TABLE
+All figures are from the whole sign-off run that CI made on commit f5640d8 (`signoff run
+signoff/ishcan.toml` in a clean clone, 22 minutes 27 seconds of wall time on 8 cores, 164 core-minutes;
+verdict SIGNOFF OPEN, every open item on `signoff/pending`). Every block is simulated from its
+schematic with estimated wire loads; nothing is extracted yet. Corners: typical (tt, 1.20 V, 27 C),
+slow (ss, 1.14 V, 85 C), slow_cold (ss, 1.14 V, -40 C), fast (ff, 1.26 V, -40 C); passives follow
+(wcs at the slow corners, bcs at fast).
+
+| row | limit | typical | worst corner | state |
+|---|---|---|---|---|
+| cancellation at 1.1 GHz after trim, typical | at least 25 dB | 31.6 dB | | met (schematic) |
+| cancellation, every corner, 5 mismatch samples each | at least 22 dB | 31.1 dB (least sample) | 29.5 dB (slow_cold, sample 5) | met (schematic) |
+| width with at least 15 dB of cancellation | at least 15 MHz | 24.5 MHz | 24.0 MHz (fast) | met (schematic) |
+| width with at least 20 dB of cancellation (stretch, typical) | at least 10 MHz | 11.9 MHz | | met (schematic) |
+| conversion gain, antenna to baseband I, 1.21 GHz in, 1.2 GHz LO | at least 20 dB | 27.3 dB | 26.9 dB (slow) | met (transistors) |
+| gain drop with -10 dBm of leakage, trimmed | at most 1 dB | 0.17 dB | 0.37 dB (slow) | met (transistors) |
+| NF of the LNTA at the trimmed codes, 1.2 GHz (.noise estimate) | at most 5.5 dB | 4.51 dB | 5.22 dB (slow) | met (transistors) |
+| power, typical | at most 24 mW | 20.5 mW | | met (transistors) |
+| S11 at 1.2 GHz, trimmed codes (stretch) | at most -10 dB | -11.0 dB | -9.2 dB (fast) | missed at fast |
+| least phase margin of every feedback loop | at least 45 deg | 66.3 deg | 49.6 deg (slow_cold, LNTA CMFB) | met (transistors) |
+| model agreement (gain, phase) and search accuracy | 0.5 dB, 3 deg, 95% | | | not built (pending) |
+| trim-code logic bench, reset, flow and slacks | | | | not built (pending) |
+| highest divider clock (project row) | at least 4.0 GHz | 5.25 GHz | 4.25 GHz (slow, slow_cold) | met (transistors) |
+| TIA start-up from inputs and outputs at vdd (project row) | 1 | 1 | 1 at every corner | met (transistors) |
+| antenna port: source resistance, NF of a 50 ohm load at 290 K (bench self-checks) | 50 ohm, 3.01 dB | 50.0 ohm, 3.010 dB | the same at every corner | met |
+
+Other figures of the same run: canceller full scale 4.17 mA (R) and 4.22 mA (C) at typical, 89.1 deg
+apart, so -10 dBm of leakage is 0.69 of full scale (0.73 to 0.79 at the other corners); at most 42
+readings a search; NF with codes zero 2.73 dB at typical and 3.34 dB at slow; power 17.2 to 23.8 mW at
+the other corners. The planted fault (the TIA's start-up path disabled) is caught by the start-up row.
+One reading of the trim search costs 0.32 s at typical and 0.37 s at slow_cold on the front end's
+netlist (26 readings timed in one session, a separate run of the same commit's netlists).
 
 ## Set-up and use
 

@@ -17,7 +17,9 @@ another deck is named.
   form both showed it (scratch decks of the driver alone). Fix: the group driver became a NOR of the
   inverted bit and the sign, and `benches/frontend.inc` gives the decode nodes their codes-zero
   levels as first guesses; every reading then settles directly, at every corner (0.2 to 0.45 s;
-  scratch deck of the front end at slow_cold). The trim at slow went from 85 s to 18 s.
+  scratch deck of the front end at slow_cold). The trim at slow went from 85 s to 18 s. Timed
+  afterwards on the netlists of the CI run of commit f5640d8: one reading costs 0.32 s at typical and
+  0.37 s at slow_cold (mean of 26 readings in one session), against the plan's 0.3 s.
 - **Readings slowed down as a search went on** (0.15 s at the first reading, 0.7 s at the 160th,
   scratch deck). Cause: ngspice keeps every analysis's plot. Fix: `destroy all` after each reading.
 - **The shared ngspice library ran without the kit's models** ("Unknown model type psp103va").
