@@ -9,7 +9,9 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from trim.cases import LEAKAGE_EMF_10DBM, tx_for_emf  # noqa: E402
 from trim.ngspice import Session  # noqa: E402
+from trim.search import trim  # noqa: E402
 from trim.spice_target import SpiceTarget  # noqa: E402
 
 REPLICA_EMF = 1.78 + 0j  # v(repp) - v(repm), volts peak
@@ -22,14 +24,14 @@ def environment(name):
         raise SystemExit(f"{name} is not set: run this bench through signoff") from None
 
 
-def open_front_end(name, extra=""):
+def open_front_end(name):
     """One ngspice session of the front end at the corner and sample that signoff gives."""
     folder = pathlib.Path(environment("SIGNOFF_DIR"))
     deck = folder / f"{name}.sp"
     deck.write_text(f"* {name} at {environment('SIGNOFF_CORNER')}\n"
                     f".include {environment('SIGNOFF_HEADER')}\n"
                     f".include {environment('SIGNOFF_NETLIST')}\n"
-                    f".include {ROOT}/benches/frontend.inc\n{extra}.end\n")
+                    f".include {ROOT}/benches/frontend.inc\n.end\n")
     session = Session(deck, folder / f"{name}.ngspice.log")
     return session, SpiceTarget(session, float(environment("SIGNOFF_VDD")))
 
@@ -51,11 +53,8 @@ PHASES = (45, 135, 225, 315)
 BOLTZMANN = 1.380649e-23
 
 
-def trim_at_phases(session, target, emf=0.2, phases=PHASES):
+def trim_at_phases(session, target, emf=LEAKAGE_EMF_10DBM, phases=PHASES):
     """The code that the search finds for a leakage of emf volts peak (-10 dBm) at each phase."""
-    from trim.cases import tx_for_emf
-    from trim.search import trim
-
     _, emf_per_volt = norton(session, target, (0, 0), tx=1)
     found = []
     for phase in phases:
