@@ -25,11 +25,9 @@ Rlm lm 0 50 noisy=0
 iinj 0 xlnta.vcmfb dc 0 ac 1
 Ckill xlnta.sns 0 1e-21
 
-* first guesses for the lnta's and bias's high-impedance nodes, as in frontend.inc: without them the
-* operating point fell back to a transient one at fast, slow and slow_cold
-.nodeset v(xlnta.gn1)=0.6 v(xlnta.gn2)=0.6 v(xlnta.gp1)=0.55 v(xlnta.gp2)=0.55 v(outp)=0.6 v(outm)=0.6
-.nodeset v(xlnta.vcmfb)=0.55 v(xlnta.sns)=0.45 v(xlnta.ref)=0.43 v(xlnta.tail)=0.85 v(xlnta.da)=0.35
-.nodeset v(vbn)=0.6 v(vbp)=0.6 v(vcm)=0.35 v(iref)=0.48
+* first guesses for the lnta's and bias's high-impedance nodes: without them the operating point
+* fell back to a transient one at fast, slow and slow_cold
+.include nodesets.inc
 
 * tia: middlebrook double injection at the feedback network and the cmfb sense
 * the loop is broken where it leaves the output: for the differential loop the feedback pair r_f || c_f,

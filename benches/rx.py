@@ -4,6 +4,7 @@ that loads rfp most; four trims on the front end (.ac), then a TX-off and a TX-o
 import math
 import multiprocessing
 import os
+import re
 from concurrent.futures import ProcessPoolExecutor
 
 import numpy as np
@@ -17,17 +18,27 @@ CLOCK_HZ = 2.4e9  # twice the 1.2 GHz LO
 START, STOP, STEP = 40e-9, 140e-9, 10e-12  # one 10 MHz period, 120 LO cycles, after 40 ns of settling
 
 
-# first guesses for the high-impedance bias nodes and the canceller's decode, as in frontend.inc
-NODESETS = """.nodeset v(xdut.xlnta.gn1)=0.6 v(xdut.xlnta.gn2)=0.6 v(xdut.xlnta.gp1)=0.55 v(xdut.xlnta.gp2)=0.55
-.nodeset v(xdut.lnp)=0.6 v(xdut.lnm)=0.6 v(xdut.xlnta.vcmfb)=0.55 v(xdut.xlnta.sns)=0.45 v(xdut.xlnta.ref)=0.43
-.nodeset v(xdut.xlnta.tail)=0.85 v(xdut.xlnta.da)=0.35 v(xdut.vbn)=0.6 v(xdut.vbp)=0.6 v(xdut.vcm)=0.35 v(iref)=0.48
-.nodeset v(xdut.bip)=0.35 v(xdut.bim)=0.35 v(xdut.bqp)=0.35 v(xdut.bqm)=0.35
-.nodeset v(bbi_p)=0.35 v(bbi_m)=0.35 v(bbq_p)=0.35 v(bbq_m)=0.35
-.nodeset v(xdut.xtia_i.n1p)=0.5 v(xdut.xtia_i.n1m)=0.5 v(xdut.xtia_q.n1p)=0.5 v(xdut.xtia_q.n1m)=0.5
-.nodeset v(xdut.xcanc.r_sb)=1.2 v(xdut.xcanc.rpb0)=1.2 v(xdut.xcanc.xrp0.bb)=1.2 v(xdut.xcanc.xrp0.y)=1.2 v(xdut.xcanc.rpb1)=1.2 v(xdut.xcanc.xrp1.bb)=1.2 v(xdut.xcanc.xrp1.y)=1.2 v(xdut.xcanc.rpb2)=1.2 v(xdut.xcanc.xrp2.bb)=1.2 v(xdut.xcanc.xrp2.y)=1.2 v(xdut.xcanc.rpb3)=1.2 v(xdut.xcanc.xrp3.bb)=1.2 v(xdut.xcanc.xrp3.y)=1.2 v(xdut.xcanc.rpb4)=1.2 v(xdut.xcanc.xrp4.bb)=1.2 v(xdut.xcanc.xrp4.y)=1.2
-.nodeset v(xdut.xcanc.rmb0)=1.2 v(xdut.xcanc.xrm0.bb)=1.2 v(xdut.xcanc.xrm0.y)=1.2 v(xdut.xcanc.rmb1)=1.2 v(xdut.xcanc.xrm1.bb)=1.2 v(xdut.xcanc.xrm1.y)=1.2 v(xdut.xcanc.rmb2)=1.2 v(xdut.xcanc.xrm2.bb)=1.2 v(xdut.xcanc.xrm2.y)=1.2 v(xdut.xcanc.rmb3)=1.2 v(xdut.xcanc.xrm3.bb)=1.2 v(xdut.xcanc.xrm3.y)=1.2 v(xdut.xcanc.rmb4)=1.2 v(xdut.xcanc.xrm4.bb)=1.2 v(xdut.xcanc.xrm4.y)=1.2 v(xdut.xcanc.c_sb)=1.2
-.nodeset v(xdut.xcanc.cpb0)=1.2 v(xdut.xcanc.xcp0.bb)=1.2 v(xdut.xcanc.xcp0.y)=1.2 v(xdut.xcanc.cpb1)=1.2 v(xdut.xcanc.xcp1.bb)=1.2 v(xdut.xcanc.xcp1.y)=1.2 v(xdut.xcanc.cpb2)=1.2 v(xdut.xcanc.xcp2.bb)=1.2 v(xdut.xcanc.xcp2.y)=1.2 v(xdut.xcanc.cpb3)=1.2 v(xdut.xcanc.xcp3.bb)=1.2 v(xdut.xcanc.xcp3.y)=1.2 v(xdut.xcanc.cpb4)=1.2 v(xdut.xcanc.xcp4.bb)=1.2 v(xdut.xcanc.xcp4.y)=1.2 v(xdut.xcanc.cmb0)=1.2 v(xdut.xcanc.xcm0.bb)=1.2 v(xdut.xcanc.xcm0.y)=1.2
-.nodeset v(xdut.xcanc.cmb1)=1.2 v(xdut.xcanc.xcm1.bb)=1.2 v(xdut.xcanc.xcm1.y)=1.2 v(xdut.xcanc.cmb2)=1.2 v(xdut.xcanc.xcm2.bb)=1.2 v(xdut.xcanc.xcm2.y)=1.2 v(xdut.xcanc.cmb3)=1.2 v(xdut.xcanc.xcm3.bb)=1.2 v(xdut.xcanc.xcm3.y)=1.2 v(xdut.xcanc.cmb4)=1.2 v(xdut.xcanc.xcm4.bb)=1.2 v(xdut.xcanc.xcm4.y)=1.2"""
+# the LNTA outputs' names inside the top; iref is a port of the top, fed by the deck
+TOP_NAMES = {"outp": "lnp", "outm": "lnm", "iref": None}
+
+
+def top_level_guesses():
+    """The front end's first guesses (nodesets.inc, frontend.inc) renamed for the top instance xdut,
+    and the TIAs' own."""
+    lines = []
+    for name in ("nodesets.inc", "frontend.inc"):
+        with open(os.path.join(ROOT, "benches", name)) as handle:
+            lines += [line.strip() for line in handle if line.startswith(".nodeset")]
+
+    def rename(match):
+        node = TOP_NAMES.get(match[1], match[1])
+        return f"v({match[1] if node is None else 'xdut.' + node})"
+
+    lines = [re.sub(r"v\(([^)]+)\)", rename, line) for line in lines]
+    lines += [".nodeset v(xdut.bip)=0.35 v(xdut.bim)=0.35 v(xdut.bqp)=0.35 v(xdut.bqm)=0.35",
+              ".nodeset v(bbi_p)=0.35 v(bbi_m)=0.35 v(bbq_p)=0.35 v(bbq_m)=0.35",
+              ".nodeset v(xdut.xtia_i.n1p)=0.5 v(xdut.xtia_i.n1m)=0.5 v(xdut.xtia_q.n1p)=0.5 v(xdut.xtia_q.n1m)=0.5"]
+    return "\n".join(lines)
 
 
 def transient_deck(code, tx, replica):
@@ -56,7 +67,7 @@ cbim bbi_m 0 1p
 cbqp bbq_p 0 1p
 cbqm bbq_m 0 1p
 .ic v(xdut.xlo.mq)=0
-{NODESETS}
+{top_level_guesses()}
 * ngspice's default tolerance for the transients alone: 1e-4 took 2.7 times the time for the same
 * 10 MHz tone (scratch run of 5 ns, 1444 against 726 timepoints)
 .option reltol=1e-3
