@@ -35,10 +35,3 @@ vcb1 cb1 0 dc 0
 vcb0 cb0 0 dc 0
 
 .include nodesets.inc
-
-* the canceller's decode at codes zero (its lines low, their complements high): from an all-zero
-* guess the kit's MOS model needed gmin stepping at many codes, from this one it settles directly
-.nodeset v(xcanc.r_sb)=1.2 v(xcanc.rpb0)=1.2 v(xcanc.xrp0.bb)=1.2 v(xcanc.xrp0.y)=1.2 v(xcanc.rpb1)=1.2 v(xcanc.xrp1.bb)=1.2 v(xcanc.xrp1.y)=1.2 v(xcanc.rpb2)=1.2 v(xcanc.xrp2.bb)=1.2 v(xcanc.xrp2.y)=1.2 v(xcanc.rpb3)=1.2 v(xcanc.xrp3.bb)=1.2 v(xcanc.xrp3.y)=1.2 v(xcanc.rpb4)=1.2 v(xcanc.xrp4.bb)=1.2 v(xcanc.xrp4.y)=1.2
-.nodeset v(xcanc.rmb0)=1.2 v(xcanc.xrm0.bb)=1.2 v(xcanc.xrm0.y)=1.2 v(xcanc.rmb1)=1.2 v(xcanc.xrm1.bb)=1.2 v(xcanc.xrm1.y)=1.2 v(xcanc.rmb2)=1.2 v(xcanc.xrm2.bb)=1.2 v(xcanc.xrm2.y)=1.2 v(xcanc.rmb3)=1.2 v(xcanc.xrm3.bb)=1.2 v(xcanc.xrm3.y)=1.2 v(xcanc.rmb4)=1.2 v(xcanc.xrm4.bb)=1.2 v(xcanc.xrm4.y)=1.2 v(xcanc.c_sb)=1.2
-.nodeset v(xcanc.cpb0)=1.2 v(xcanc.xcp0.bb)=1.2 v(xcanc.xcp0.y)=1.2 v(xcanc.cpb1)=1.2 v(xcanc.xcp1.bb)=1.2 v(xcanc.xcp1.y)=1.2 v(xcanc.cpb2)=1.2 v(xcanc.xcp2.bb)=1.2 v(xcanc.xcp2.y)=1.2 v(xcanc.cpb3)=1.2 v(xcanc.xcp3.bb)=1.2 v(xcanc.xcp3.y)=1.2 v(xcanc.cpb4)=1.2 v(xcanc.xcp4.bb)=1.2 v(xcanc.xcp4.y)=1.2 v(xcanc.cmb0)=1.2 v(xcanc.xcm0.bb)=1.2 v(xcanc.xcm0.y)=1.2
-.nodeset v(xcanc.cmb1)=1.2 v(xcanc.xcm1.bb)=1.2 v(xcanc.xcm1.y)=1.2 v(xcanc.cmb2)=1.2 v(xcanc.xcm2.bb)=1.2 v(xcanc.xcm2.y)=1.2 v(xcanc.cmb3)=1.2 v(xcanc.xcm3.bb)=1.2 v(xcanc.xcm3.y)=1.2 v(xcanc.cmb4)=1.2 v(xcanc.xcm4.bb)=1.2 v(xcanc.xcm4.y)=1.2

@@ -2,6 +2,7 @@
 
 import os
 import pathlib
+import re
 import sys
 
 import numpy as np
@@ -24,16 +25,66 @@ def environment(name):
         raise SystemExit(f"{name} is not set: run this bench through signoff") from None
 
 
+# the canceller's decode at codes zero: every group line low, its complement and the driver's inner
+# nodes high. From an all-zero guess the kit's MOS model needed gmin stepping at many codes.
+DECODE_HIGH = ["r_sb", "c_sb"] + [
+    node
+    for group in (f"{axis}{side}{bit}" for axis in "rc" for side in "pm" for bit in range(5))
+    for node in (f"{group[:2]}b{group[2]}", f"x{group}/bb", f"x{group}/y")
+]
+
+
+def subcircuit(netlist, name):
+    """The body of .subckt name in a netlist's text."""
+    match = re.search(rf"^\.subckt\s+{name}\b(.*?)^\.ends", netlist, re.I | re.M | re.S)
+    if not match:
+        raise SystemExit(f"the included netlist has no subcircuit {name}")
+    return match[1]
+
+
+def canceller_guesses(netlist, instance, vdd):
+    """.nodeset lines for the canceller's decode, named as the netlist that the bench includes names
+    them: x/n inside a driver instance of the schematic, x_n in the flat extracted netlist."""
+    body = subcircuit(netlist, "canceller")
+    flat = not re.search(r"\bcanc_steer\b", body, re.I)
+    names = []
+    for node in DECODE_HIGH:
+        name = node.replace("/", "_" if flat else ".")
+        present = node.split("/")[0] if not flat else name
+        if not re.search(rf"(?<![\w.]){re.escape(present)}(?![\w.])", body, re.I):
+            raise SystemExit(f"no node {name} in the canceller of the included netlist: its first guess would dangle")
+        names.append(f"{instance}.{name}")
+    return [f".nodeset {' '.join(f'v({name})={vdd:g}' for name in names[start:start + 16])}"
+            for start in range(0, len(names), 16)]
+
+
+def check_guesses(session, deck):
+    """Stop where a .nodeset of the deck names a node that the loaded circuit does not have: ngspice
+    drops such a guess without a word."""
+    session.command("op")
+    nodes = {name.lower() for name in session.command("display") for name in re.findall(r"^\s*(\S+)\s*:", name)}
+    session.command("destroy all")
+    missing = [node for node in re.findall(r"v\(([^)]+)\)\s*=", "\n".join(
+        line for line in deck.splitlines() if line.lower().startswith(".nodeset"))) if node.lower() not in nodes]
+    if missing:
+        raise SystemExit(f"first guesses on nodes that the circuit does not have: {' '.join(missing)}")
+
+
 def open_front_end(name):
     """One ngspice session of the front end at the corner and sample that signoff gives."""
     folder = pathlib.Path(environment("SIGNOFF_DIR"))
+    vdd = float(environment("SIGNOFF_VDD"))
+    netlist = pathlib.Path(environment("SIGNOFF_NETLIST")).read_text()
+    text = "\n".join([f"* {name} at {environment('SIGNOFF_CORNER')}",
+                      f".include {environment('SIGNOFF_HEADER')}",
+                      f".include {environment('SIGNOFF_NETLIST')}",
+                      f".include {ROOT}/benches/frontend.inc",
+                      *canceller_guesses(netlist, "xcanc", vdd), ".end", ""])
     deck = folder / f"{name}.sp"
-    deck.write_text(f"* {name} at {environment('SIGNOFF_CORNER')}\n"
-                    f".include {environment('SIGNOFF_HEADER')}\n"
-                    f".include {environment('SIGNOFF_NETLIST')}\n"
-                    f".include {ROOT}/benches/frontend.inc\n.end\n")
+    deck.write_text(text)
     session = Session(deck, folder / f"{name}.ngspice.log")
-    return session, SpiceTarget(session, float(environment("SIGNOFF_VDD")))
+    check_guesses(session, text + (ROOT / "benches" / "nodesets.inc").read_text())
+    return session, SpiceTarget(session, vdd)
 
 
 def norton(session, target, code, tx=0j, replica=False):

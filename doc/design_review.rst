@@ -1,20 +1,24 @@
 Design review
 =============
 
-The plan was reviewed twice before and during the first cut: once by three reviewers working by hand
-on the architecture (R1 to R8), and once more on the plan and the specification (S1 to S4). Each
-failing case below held for the plan as reviewed. The severity says what the fault would have done to
-the product: *high* means a row would pass while the circuit or the handset fails.
+The plan was reviewed by reading and hand calculation, with no simulation: first the architecture
+against the specification (R1 to R8), then the plan and the specification once more (S1 to S4), then
+the plan for the drawn canceller, the model and the logic with the first build in hand (D1 to D5).
+The first build itself was then reviewed against its runs (F1 to F4). Each failing case below held
+for what was reviewed. The severity says what the fault would have done to the product: *high* means
+a row would pass while the circuit or the handset fails. The last column says where each case
+stands in the design.
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 34 8 30 22
+   :widths: 5 30 7 26 20 12
 
    * - #
      - failing case
      - severity
      - fix
      - test or run that covers it
+     - state
    * - R1
      - The gain-drop reference kept the replica on at the trimmed code with no leakage, so the
        canceller injected about 2.9 mA into rfp uncancelled and the drop read zero or negative.
@@ -22,11 +26,13 @@ the product: *high* means a row would pass while the circuit or the handset fail
      - Reference with the TX source off (leakage and replica zero, resistors kept), same code;
        the drop is the absolute difference.
      - rx bench: 1.1 GHz level at rfp in both transients, ``gain_drop_db``
+     - built
    * - R2
      - Conversion gain taken at codes zero overstated the margin by up to 2 dB.
      - medium
      - Gain and power at the trimmed code that loads rfp most, chosen by the .ac gain at 1.2 GHz.
      - rx bench: the four codes, their .ac gains, the codes-zero gain and the code used
+     - built
    * - R3
      - Two definitions of leakage phase that differ by about 58 degrees.
      - medium
@@ -34,31 +40,37 @@ the product: *high* means a row would pass while the circuit or the handset fail
        at 0 V, in units of full scale.
      - cancel bench prints each case's set phase, Norton size and code angle;
        ``tests/test_cases.py``
+     - built
    * - R4
      - Two 50 ohm sources on rfin (a 25 ohm source and a cold pad).
      - high
      - One noisy 50 ohm antenna resistor with a series EMF of desired tone plus copied leakage.
      - port bench: ``port_r_ohm``, ``port_nf_290_db`` (rows port_resistance and port_nf)
+     - built
    * - R5
      - The model's rfp was an ideal current source, 2-6 dB and 14-36 degrees off at full scale.
      - high
      - rfp solved as a node with the antenna, LNTA and canceller admittances.
      - model bench (not built yet; listed as pending)
+     - not built: the model
    * - R6
      - The NF budget split did not close for an R-heavy code.
      - medium
      - Balun and LNTA at most 3.4 dB at codes zero, canceller 2.0 dB.
      - nf bench: ``nf_code0_db`` and NF at each trimmed code, every corner
+     - built
    * - R7
      - CI time undercounted; a reading with alterparam and reset cost about 2 s.
      - medium
      - Codes as sources changed with alter, no reset, a code read once per search.
      - cancel bench prints ``readings_max``; the README records the wall time of the quoted run
+     - built
    * - R8
      - The divider might not reach the 2 GHz band edge (a 4 GHz clock) at the slow corner.
      - high
      - lo_gen must divide a 4.0 GHz clock at every corner.
      - lo_gen bench, row lo_gen_fmax (at least 4.0 GHz)
+     - built
    * - S1
      - The production search at full TX power puts up to 3.8 V of baseband residual on a TIA that
        clips near 0.7 V, so the four quadrant readings can be almost equal and the sign of R chosen
@@ -68,20 +80,68 @@ the product: *high* means a row would pass while the circuit or the handset fail
        neighbours again at full level; a target that clips raises ``ClippedReading``. The model's
        clipping comes with the model.
      - ``tests/test_search.py`` (backoff with a clipping target); model part pending
+     - built in the procedure; the model's clipping is not built
    * - S2
      - The TIA has a second stable state with inputs and outputs at vdd when vdd comes up before
        the bias.
      - high
      - A start-up device pulls the TIA inputs down while the output mean sits above about 0.8 V.
      - tia_startup bench at every corner, row tia_startup
+     - built
    * - S3
      - NF referred to an antenna resistor at the corner's temperature reads 0.7 dB low at 85 C.
      - medium
      - NF is taken with the antenna resistor noiseless, as 1 + added noise over 4 k 290 K 50 ohm.
      - nf bench at every corner; port bench ``port_nf_290_db``
+     - built
    * - S4
      - The canceller's loading of the desired path (about 1 dB) was counted as cancellation.
      - medium
      - x_off is taken at the same trimmed code with the replica EMF at zero, its resistors kept,
        for the cancellation and width rows.
      - cancel bench: ``cancel_db`` and, for comparison, ``cancel_code0_db``
+     - built
+   * - D1
+     - The first guesses named the canceller's inner nodes as in the schematic
+       (``xcanc.xrp0.bb``). The extracted netlist is flat, so those guesses dangle, ngspice drops
+       them without a word, and readings fall back to gmin stepping (1.3 to 2.3 s each, 45 to 60
+       minutes of CI).
+     - high
+     - The benches write the canceller's first guesses from the netlist that they include
+       (``x/n`` in the schematic, ``x_n`` extracted), and stop where a guessed node is missing from
+       the netlist or from the loaded circuit.
+     - ``benches/frontend.py`` (``canceller_guesses``, ``check_guesses``),
+       ``tests/test_guesses.py``; cancel, nf, rx and trim on the extracted canceller,
+       ``readings_max``
+     - STATE_D1
+   * - D2
+     - The kit's cap_cmim takes its top plate first and netgen does not permute it; the schematic
+       wrote the unit capacitors with the replica first, the reverse of the drawn orientation, so
+       all 62 units mismatched in LVS.
+     - high
+     - Unit capacitors written ``np txp`` and ``nm txm``: bottom plate on the replica side, top
+       plate on the switch side, in the schematic and in the layout.
+     - LVS of the canceller (``signoff/canceller.toml``)
+     - STATE_D2
+   * - D3
+     - The model's rfp equation took txp and txm as AC grounds and left out the canceller's fixed
+       capacitance on rfp: 0.5 dB and 2.5 to 7 degrees off at full scale.
+     - high
+     - txp, txm and rfp solved as three nodes with the replica's 50 ohm; the fixed capacitance its
+       own term; Y_in measured without the canceller.
+     - model bench: ``fs_gain_err_db``, ``fs_phase_err_deg`` at every corner
+     - not built: the model
+   * - D4
+     - The trim register never appeared in an ngspice run, so a register whose outputs synthesise
+       to constants passed every analog row.
+     - high
+     - The rx transient synthesises the register for the kit's standard cells, resets it and loads
+       the trimmed code through it before settling.
+     - rx bench at every corner (the code read back at the canceller's pins)
+     - not built: the register
+   * - D5
+     - A logic bench around a model whose parameters come from a corner could not be corner-free.
+     - medium
+     - The logic bench runs at typical with its blocks listed; only the flow bench has no corner.
+     - logic bench, rows logic_bench and logic_reset
+     - not built: the register and the model
