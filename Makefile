@@ -1,32 +1,43 @@
-# ishcan: the receiver on transistors, its trim procedure and its sign-off
+# ishcan: the receiver on transistors, its drawn canceller, its trim procedure and its sign-off
 CONFIG := signoff/ishcan.toml
 BENCHES := cancel rx nf loops lo_gen tia_startup port
 CORNER ?= typical
 PYTHON ?= python3
+GDS := build/layout/canceller.gds
 
-.PHONY: deps typical corners trim test check gmid layout datasheet
+.PHONY: deps typical corners trim test check gmid layout gds datasheet
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
-# every bench at the typical corner, schematic blocks, 27 C
-typical: deps
+# the canceller drawn (gdstk, the kit's PCells through klayout); every bench simulates it extracted
+gds: deps
+	$(PYTHON) layout/canceller.py
+
+# every bench at the typical corner, the canceller extracted, the other blocks schematics, 27 C
+typical: gds
 	signoff sim $(CONFIG) $(BENCHES) --corner typical
 
 # every corner and the canceller's mismatch samples: the whole sign-off
-corners: deps
+corners: gds
 	signoff run $(CONFIG)
 
 # the production search on the transistors at one corner
-trim: deps
+trim: gds
 	signoff sim $(CONFIG) trim --corner $(CORNER)
 	@cat build/signoff/ishcan.sim.trim/spec/trim/$(CORNER)/command.log
 
 test: deps
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-# what CI runs: the procedure's tests, the whole sign-off, then the open items
-check: test
+# the drawn canceller's picture, then its sign-off: DRC, LVS, C-only extraction and the
+# full-scale row on the extracted netlist (doc/canceller_layout.png is written by layout/picture.py)
+layout: gds
+	$(PYTHON) layout/picture.py
+	signoff run signoff/canceller.toml
+
+# what CI runs: the procedure's tests, every configuration in signoff/, then the open items
+check: test layout
 	signoff run $(CONFIG)
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
@@ -34,5 +45,5 @@ check: test
 gmid:
 	$(PYTHON) gmid/build.py
 
-layout datasheet:
+datasheet:
 	@echo "make $@: not built yet (see signoff/pending)"; exit 1

@@ -35,11 +35,6 @@ xcm1 vdd gnd c_b1 c_sb cm1 cmb1 canc_steer
 xcp0 vdd gnd c_b0 c_s cp0 cpb0 canc_steer
 xcm0 vdd gnd c_b0 c_sb cm0 cmb0 canc_steer
 
-* estimated wire loads: rfp and replica buses run along both arrays
-xwrfp rfp gnd cparasitic c=150f
-xwtxp txp gnd cparasitic c=100f
-xwtxm txm gnd cparasitic c=100f
-
 * R-DAC units
 xr4_0 txp txm rfp gnd rp4 rpb4 rm4 rmb4 canc_runit
 xr4_1 txp txm rfp gnd rp4 rpb4 rm4 rmb4 canc_runit
@@ -124,20 +119,16 @@ m1 rfp enp np gnd sg13_lv_nmos w=8u l=0.13u ng=2   ; 98 ohm at ss 85 C 1.14 V: 2
 m2 gnd enpb np gnd sg13_lv_nmos w=8u l=0.13u ng=2
 m3 rfp enm nm gnd sg13_lv_nmos w=8u l=0.13u ng=2
 m4 gnd enmb nm gnd sg13_lv_nmos w=8u l=0.13u ng=2
-xwp np gnd cparasitic c=2f   ; estimated wire load
-xwm nm gnd cparasitic c=2f   ; estimated wire load
 .ends canc_runit
 
 * C unit: as the R unit, with a MIM in each branch
 .subckt canc_cunit txp txm rfp gnd enp enpb enm enmb
-xcp txp np cap_cmim w=4.47u l=4.47u   ; 1.5 fF/um2 x 20 um2 = 30 fF, 4.8 kohm at 1.1 GHz
-xcm txm nm cap_cmim w=4.47u l=4.47u
+xcp np txp cap_cmim w=4.47u l=4.47u   ; 1.5 fF/um2 x 20 um2 = 30 fF, 4.8 kohm at 1.1 GHz; top plate first, bottom on the replica
+xcm nm txm cap_cmim w=4.47u l=4.47u
 m1 rfp enp np gnd sg13_lv_nmos w=8u l=0.13u ng=2   ; same switch as the R unit, far below 4.8 kohm
 m2 gnd enpb np gnd sg13_lv_nmos w=8u l=0.13u ng=2
 m3 rfp enm nm gnd sg13_lv_nmos w=8u l=0.13u ng=2
 m4 gnd enmb nm gnd sg13_lv_nmos w=8u l=0.13u ng=2
-xwp np gnd cparasitic c=2f   ; estimated wire load
-xwm nm gnd cparasitic c=2f   ; estimated wire load
 .ends canc_cunit
 
 * group driver: en = b and not k, as nor(not b, k); enb = not en. k is the sign for the plus
