@@ -47,6 +47,9 @@ clp t_outp 0 1p
 clm t_outm 0 1p
 x1 vdd 0 t_inp t_inm t_outp t_outm t_vcm t_ibias tia
 .nodeset v(t_inp)=0.35 v(t_inm)=0.35 v(t_outp)=0.35 v(t_outm)=0.35 v(x1.n1p)=0.5 v(x1.n1m)=0.5
+* the ideal 20 uA into the tia's nmos diode: from 0 V, gmin and source stepping failed at slow_cold
+* and the operating point fell back to a transient one
+.nodeset v(t_ibias)=0.55
 * differential loop probes: v(fp) - v(outp) = vfp, currents injected into outp/outm
 vfp t_fp t_outp dc 0 ac 0
 vfm t_fm t_outm dc 0 ac 0
@@ -65,20 +68,21 @@ xrsp t_sp x1.cms 0 rppd w=0.5u l=38u b=0
 xrsm t_sm x1.cms 0 rppd w=0.5u l=38u b=0
 .control
 * lnta cmfb
+* the 1 f kill needs a solved operating point: a transient one leaves sns uncharged behind it
 alter ckill = 1
-ac dec 40 1e3 1e10
+ac dec 40 10 1e10
 let zk = v(xlnta.vcmfb)
 alter ckill = 1e-21
-ac dec 40 1e3 1e10
+ac dec 40 10 1e10
 let t = ac1.zk / v(xlnta.vcmfb) - 1
 let t_db = db(t)
 let t_deg = 180 / pi * cph(t)
 meas ac ugf_hz when t_db = 0 fall = 1
 meas ac t_deg_ugf find t_deg at = ugf_hz
-meas ac t_dc_db find t_db at = 1e3
+meas ac lnta_cmfb_dc_db find t_db at = 10
 let pm_lnta_cm_deg = 180 + t_deg_ugf
 let ugf_mhz = ugf_hz / 1e6
-print pm_lnta_cm_deg ugf_mhz t_dc_db
+print pm_lnta_cm_deg ugf_mhz lnta_cmfb_dc_db
 * tia
 save v(t_outp) v(t_outm) v(t_fp) v(t_fm) v(t_sp) v(t_sm) i(vfp) i(vfm) i(vsp) i(vsm)
 * open the originals inside the tia

@@ -20,20 +20,22 @@ Rlp lp 0 50 noisy=0
 Rlm lm 0 50 noisy=0
 iinj 0 xlnta.vcmfb dc 0 ac 1
 Ckill xlnta.sns 0 1e-21
+.include ../nodesets.inc
 .control
+* the 1 f kill needs a solved operating point: a transient one leaves sns uncharged behind it
 alter ckill = 1
-ac dec 40 1e3 1e10
+ac dec 40 10 1e10
 let zk = v(xlnta.vcmfb)
 alter ckill = 1e-21
-ac dec 40 1e3 1e10
+ac dec 40 10 1e10
 let t = ac1.zk / v(xlnta.vcmfb) - 1
 let t_db = db(t)
 let t_deg = 180 / pi * cph(t)
 meas ac ugf_hz when t_db = 0 fall = 1
 meas ac t_deg_ugf find t_deg at = ugf_hz
-meas ac t_dc_db find t_db at = 1e3
+meas ac lnta_cmfb_dc_db find t_db at = 10
 let pm_lnta_cm_deg = 180 + t_deg_ugf
 let ugf_mhz = ugf_hz / 1e6
-print pm_lnta_cm_deg ugf_mhz t_dc_db
+print pm_lnta_cm_deg ugf_mhz lnta_cmfb_dc_db
 .endc
 .end

@@ -21,6 +21,8 @@ clp outp 0 1p
 clm outm 0 1p
 x1 vdd 0 inp inm outp outm vcm ibias tia
 .nodeset v(inp)=0.35 v(inm)=0.35 v(outp)=0.35 v(outm)=0.35 v(x1.n1p)=0.5 v(x1.n1m)=0.5 v(sp)=0.35 v(sm)=0.35
+* the ideal 20 uA into the tia's nmos diode: from 0 V, gmin and source stepping failed at slow_cold
+.nodeset v(ibias)=0.55
 .control
 save v(outp) v(outm) v(inp) v(inm) v(vdd) i(vdd) v(x1.n1p) v(x1.tail) v(x1.cmc) v(x1.su2) v(x1.pb) v(x1.cms)
 op

@@ -17,6 +17,8 @@ clp outp 0 1p
 clm outm 0 1p
 x1 vdd 0 inp inm outp outm vcm ibias tia
 .nodeset v(inp)=0.35 v(inm)=0.35 v(outp)=0.35 v(outm)=0.35 v(x1.n1p)=0.5 v(x1.n1m)=0.5
+* the ideal 20 uA into the tia's nmos diode: from 0 V, gmin and source stepping failed at slow_cold
+.nodeset v(ibias)=0.55
 * differential loop probes: v(fp) - v(outp) = vfp, currents injected into outp/outm
 vfp fp outp dc 0 ac 0
 vfm fm outm dc 0 ac 0

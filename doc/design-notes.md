@@ -61,6 +61,19 @@ another deck is named.
   both ways).
 - **rppd noise** was checked before any NF relied on it: a 2.639 kohm rppd gives 6.614 nV/rtHz in
   .noise, the 4kTR value (scratch deck, typical).
+- **LNTA CMFB loop gain 30.0 dB at ff, 85 C, 1.14 V** (lnta_loop at that crossed corner; 44 to 46 dB
+  at the four corners). Cause: the amplifier's output, the PMOS pair's gate, sits at vdd less that
+  pair's VSG, 0.65 V there, while its tail, the sensed level plus the amplifier pair's VSG, fell to
+  0.75 V: Ma2 had 0.10 V of VSD and ran in triode (gds 17 uS against 2.3 uS for Mm2). The NMOS mirror
+  load was not the limit: 70 mV of overdrive and saturated at slow_cold. Fix: the sense divider takes
+  0.875 of the output common mode instead of 0.75 (Rs3 140k), which shares the headroom evenly between
+  Ma2 at ff 85 C (0.17 V) and the tail source Mt at ss -40 C (0.17 V); the reference divider is
+  47k over 35k for vdd/2 at typical. DC loop gain 42.3 dB at ff 85 C 1.14 V and 45.9 to 47.9 dB at the
+  four corners, phase margin 65.3 deg (fast) to 72.9 deg (slow), output common mode within 8 mV of
+  vdd/2 at every corner and crossing (13.5 mV before); lnta_block's gm_db and nf_db moved by less than
+  0.002 dB, nf reads 4.98 dB at slow. Runs: lnta_loop, lnta_block and loops at each corner and nf at
+  slow on commit 800ff8b with the working tree's changes to `cells/lnta.spice`, `benches/loops.sp` and
+  `benches/blocks/{lnta_loop,tia,tia_loops}.sp`; the crossing as in Crossed corners below.
 
 ## Mixer and LO generator
 
@@ -108,6 +121,12 @@ another deck is named.
   operating point. startup_ok = 1 at every corner.
 - **The TIA's operating point needs first guesses** (gmin and source stepping fail, ngspice falls back
   to a transient operating point). Fix: `.nodeset` of inputs, outputs and first-stage nodes in its benches.
+- **The TIA benches still fell back to a transient operating point at slow_cold** (tia_block,
+  tia_loops and the TIA part of loops, with those first guesses). Cause: the bench's ideal 20 uA
+  source drives the TIA's NMOS diode from a 0 V guess, where at ss -40 C it is far off; gmin and
+  source stepping both failed, and guesses for every other node did not help. Fix: a first guess
+  of 0.55 V for the bias node (the diode sits at 0.60 V at slow_cold); every operating point now solves
+  directly: tia_block and tia_loops at the four corners and the ten crossings below, loops at the four.
 - **Conversion gain only 22.0 dB at typical with R_F = 700 ohm** (scratch transient of the whole
   receiver, 200 ns, a 100 ns window after 20 to 100 ns gave the same figure within 0.07 dB), against
   a 20 dB limit that must hold at every corner. Cause: the mixer's current conversion (0.39 of the RF
@@ -131,3 +150,58 @@ another deck is named.
   operating point still falls back, and the LNTA's CMFB loop has only 12 dB of loop gain at DC
   there (44.6 dB at typical; its NMOS mirror load runs at 0.40 V of gate drive at -40 C), giving
   49.6 deg and an output common mode of 0.559 V against 0.600 V.
+- **Those 12 dB and 49.6 deg at slow_cold were the fallback's, not the LNTA's.** Cause: the deck's
+  TIA part (previous section) failed gmin and source stepping, so every operating point of the deck
+  fell back to a transient one; in the killed analysis the 1 F capacitor on the CMFB's sense node
+  kept it at 0.27 V through that transient, the CMFB amplifier saturated (its output at 0 V, the LNTA
+  outputs at 1.11 V), and the killed impedance was that of another circuit. The LNTA part alone
+  solves directly and read 46.3 dB and 71.8 deg there; its common mode, 0.559 V, is vdd/2 of 1.14 V
+  less 11 mV. Fix: the TIA bias guess; loops now solves every operating point by plain Newton
+  iteration at the four corners (the log shows neither stepping nor a transient operating point)
+  and prints the CMFB's loop gain at 10 Hz as lnta_cmfb_dc_db (loops, each corner, commit 800ff8b
+  with the working tree's changes: 46.9, 45.9, 47.9 and 47.6 dB; the least margin 66.3, 69.0, 67.6
+  and 61.5 deg, the TIA's CMFB each time).
+
+## Crossed corners
+
+Each block's shortest bench, run once outside CI at crossings of the specification's ranges that the
+four corners leave out: MOS-only crossings keep the passives typical; "wcs" and "bcs" set res, cap and
+hbt together; ss with bcs passives is taken at the slow corner's 1.14 V and 85 C, ff with wcs at the
+fast corner's 1.26 V and -40 C. A scratch configuration (not committed) lists these corners, with the
+library (the canceller extracted from its drawn layout), options and benches of the sign-off
+configuration at commit 800ff8b. Each figure is from
+
+    signoff sim build/crossed/crossed.toml BENCH --corner CROSSING --out build/crossed/out_CROSSING/BENCH
+
+on commits 6d76a91 and 800ff8b, which hold the same lnta, bias, mixer, lo_gen and tia cells and block
+benches, with the working tree's changes to `cells/lnta.spice` (the CMFB divider above), `benches/loops.sp`
+and `benches/blocks/{lnta_loop,tia,tia_loops}.sp`; tia_startup and trim on 800ff8b, tia_startup with
+the working tree's change to `benches/blocks/tia_startup.sp` (its hold's DC level), trim on the
+canceller extracted from the layout drawn then. The typical row is
+`signoff sim signoff/ishcan.toml BENCH --corner typical` on 800ff8b with the same changes. The trim
+column is one production search at -10 dBm of leakage at 45 deg: codes, and the residual's distance
+below the same code with the replica off.
+
+| crossing | lnta: gm_db (dB S) / nf_db (dB) | lnta_loop: lnta_cmfb_dc_db (dB) / pm_lnta_cm_deg | mixer_block: conv_zt_dbohm | lo_gen: fmax_ghz | tia_block: zt_db_ohm / f3db_mhz | tia_loops: pm_tia_dm_deg / pm_tia_cm_deg | tia_startup: startup_ok (vout_cm_held) | trim: R, C codes: cancellation (dB) |
+|---|---|---|---|---|---|---|---|---|
+| typical (tt, 27 C, 1.20 V), for reference | -31.99 / 3.80 | 46.9 / 69.8 | 54.88 | 5.25 | 67.45 / 21.2 | 76.7 / 66.3 | 1 (1.14 V) | 7, -20: 41.93 |
+| ff, 85 C, 1.14 V | -32.09 / 4.28 | 42.3 / 71.6 | 54.88 | 5.25 | 67.51 / 21.0 | 75.5 / 66.6 | 1 (0.90 V) | 7, -20: 41.39 |
+| ss, -40 C, 1.26 V | -31.79 / 3.15 | 48.8 / 66.9 | 54.88 | 5.25 | 67.39 / 21.5 | 78.7 / 65.8 | 1 (1.25 V) | 7, -20: 37.62 |
+| sf, 27 C, 1.20 V | -31.98 / 3.80 | 46.7 / 69.4 | 54.87 | 5.25 | 67.44 / 21.2 | 76.9 / 66.5 | 1 (0.43 V) | 7, -20: 42.03 |
+| fs, 27 C, 1.20 V | -31.97 / 3.80 | 47.1 / 70.1 | 54.89 | 5.25 | 67.45 / 21.3 | 76.7 / 66.3 | 1 (1.19 V) | 7, -20: 41.95 |
+| sf, 85 C, 1.14 V | -32.28 / 4.39 | 44.8 / 71.7 | 54.83 | 4.75 | 67.51 / 20.9 | 75.0 / 67.2 | 1 (0.47 V) | 7, -20: 40.34 |
+| fs, 85 C, 1.14 V | -32.26 / 4.38 | 45.7 / 72.2 | 54.86 | 4.75 | 67.52 / 21.0 | 74.7 / 66.6 | 1 (1.13 V) | 7, -20: 41.45 |
+| tt, 27 C, 1.20 V, wcs | -31.86 / 3.77 | 46.9 / 70.3 | 54.88 | 4.25 | 68.26 / 17.2 | 80.3 / 68.8 | 1 (1.14 V) | 7, -19: 33.82 |
+| tt, 27 C, 1.20 V, bcs | -32.17 / 3.86 | 46.9 / 69.2 | 54.88 | 5.50 | 66.55 / 26.9 | 72.8 / 63.7 | 1 (1.14 V) | 6, -21: 31.11 |
+| ss, 85 C, 1.14 V, bcs | -32.58 / 4.53 | 45.9 / 71.5 | 54.79 | 4.50 | 66.62 / 26.5 | 70.5 / 64.5 | 1 (1.13 V) | 7, -21: 33.47 |
+| ff, -40 C, 1.26 V, wcs | -31.41 / 2.99 | 47.6 / 66.0 | 54.92 | 5.50 | 68.20 / 17.4 | 83.3 / 67.3 | 1 (1.25 V) | 7, -19: 36.67 |
+
+Every block works at every crossing and every project row holds: the divider's least fmax is 4.25 GHz
+(tt with wcs passives, as at slow: its resistor loads set it), every loop keeps at least 63.7 deg, the
+TIA starts at each, and every trim lands with at least 31.1 dB. The one shortfall found, the LNTA's
+CMFB loop gain of 30.0 dB at ff, 85 C, 1.14 V, is mended in the cell (Front end, above); the table is
+after the fix. nf at ss with bcs passives, the crossing whose block NF exceeds slow's, reads 4.96 dB
+against 4.98 dB at slow. Two things the table shows that no row judges: the TIA's bandwidth follows
+its R_F and C_F, 17.2 MHz with wcs passives and 26.9 MHz with bcs; and at sf, and at ff 85 C, the
+start-up bench's holds keep the outputs at 0.43 to 0.90 V rather than at vdd, so there its pass is
+not a test of the stuck state.
