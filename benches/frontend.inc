@@ -5,7 +5,7 @@
 
 vsup vdd 0 {vdd}
 iref vdd iref 20u
-xcs rfin rfp cap_cmim w=44.72u l=44.72u
+xcs rfin rfp cap_cmim w=48.5u l=48.5u
 xcanc vdd 0 txp txm rfp rsgn rb4 rb3 rb2 rb1 rb0 csgn cb4 cb3 cb2 cb1 cb0 canceller
 xbal rfp 0 sn1 sn2 0 sp1 sp2 vdd balun
 xlnta vdd 0 sn1 sn2 sp1 sp2 outp outm vbn vbp lnta

@@ -9,7 +9,7 @@ vdd vdd 0 {vdd}
 * z at the cut with the loop killed (cm sense node ac-grounded, dc untouched) and closed.
 vs emf 0 dc 0 ac 0
 Rant emf rfin 50 noisy=0
-XCs rfin rfp cap_cmim w=44.5u l=44.5u
+XCs rfin rfp cap_cmim w=48.5u l=48.5u
 Ccanc rfp 0 0.4p
 xbal rfp 0 sn1 sn2 0 sp1 sp2 vdd balun
 xlnta vdd 0 sn1 sn2 sp1 sp2 outp outm vbn vbp lnta

@@ -7,7 +7,7 @@
 + bbi_p bbi_m bbq_p bbq_m
 
 * input series capacitor: part of the match with the balun and the canceller's capacitance at rfp
-xcs rfin rfp cap_cmim w=44.72u l=44.72u
+xcs rfin rfp cap_cmim w=48.5u l=48.5u   ; 3.5 pf: centres s11 on the extracted canceller, -11.3 db at fast, -14.8 db at slow (3.0 pf: -9.5 db at fast)
 
 xcanc vdd gnd txp txm rfp r_s r_b4 r_b3 r_b2 r_b1 r_b0 c_s c_b4 c_b3 c_b2 c_b1 c_b0 canceller
 xbalun rfp gnd sn1 sn2 gnd sp1 sp2 vdd balun

@@ -7,7 +7,7 @@ lnta_block: balun + lnta + bias from the antenna port into the fixed mixer stand
 vdd vdd 0 {vdd}
 vs emf 0 dc 0 ac 1
 Rant emf rfin 50
-XCs rfin rfp cap_cmim w=44.72u l=44.72u
+XCs rfin rfp cap_cmim w=48.5u l=48.5u
 Ccanc rfp 0 0.8p
 Rcanc rfp 0 333
 xbal rfp 0 sn1 sn2 0 sp1 sp2 vdd balun

@@ -5,7 +5,7 @@ lnta_loop: lnta cmfb loop gain, balun and antenna port attached
 vdd vdd 0 {vdd}
 vs emf 0 dc 0 ac 0
 Rant emf rfin 50 noisy=0
-XCs rfin rfp cap_cmim w=44.72u l=44.72u
+XCs rfin rfp cap_cmim w=48.5u l=48.5u
 Ccanc rfp 0 0.4p
 xbal rfp 0 sn1 sn2 0 sp1 sp2 vdd balun
 xlnta vdd 0 sn1 sn2 sp1 sp2 outp outm vbn vbp lnta
