@@ -5,30 +5,36 @@ import math
 import multiprocessing
 import os
 import re
+import sys
 from concurrent.futures import ProcessPoolExecutor
 
 import numpy as np
 
-from frontend import ROOT, environment, open_front_end, reflection, trim_at_phases
+from frontend import ROOT, canceller_guesses, check_guesses, environment, open_front_end, reflection, trim_at_phases
 from trim.ngspice import Session
 from trim.spice_target import pins
 
 DESIRED_EMF = math.sqrt(8 * 50 * 1e-7)  # -40 dBm available at 50 ohm, volts peak
 CLOCK_HZ = 2.4e9  # twice the 1.2 GHz LO
-START, STOP, STEP = 40e-9, 140e-9, 10e-12  # one 10 MHz period, 120 LO cycles, after 40 ns of settling
+BASEBAND_HZ = 10e6  # 1.21 GHz desired tone against the 1.2 GHz LO
+CLOCK_START = 12 / CLOCK_HZ  # 5 ns: the clock waits until the leakage has crossed the 2 ns coupling network
+SETTLE, STEP = 60e-9, 10e-12  # 10 ns time constant of the baseband after the clock starts (13 ns at slow)
+PERIODS = 2  # whole 10 MHz periods after the settling time, 120 LO cycles each
+STOP = SETTLE + PERIODS / BASEBAND_HZ
+SETTLE_LIMIT_DB = 0.05  # largest period-to-period difference of a gain that the drop may rest on
 
 
 # the LNTA outputs' names inside the top; iref is a port of the top, fed by the deck
 TOP_NAMES = {"outp": "lnp", "outm": "lnm", "iref": None}
 
 
-def top_level_guesses():
-    """The front end's first guesses (nodesets.inc, frontend.inc) renamed for the top instance xdut,
-    and the TIAs' own."""
-    lines = []
-    for name in ("nodesets.inc", "frontend.inc"):
-        with open(os.path.join(ROOT, "benches", name)) as handle:
-            lines += [line.strip() for line in handle if line.startswith(".nodeset")]
+def top_level_guesses(vdd):
+    """The front end's first guesses (nodesets.inc, and the canceller's decode as the included netlist
+    names it) renamed for the top instance xdut, and the TIAs' own."""
+    with open(os.path.join(ROOT, "benches", "nodesets.inc")) as handle:
+        lines = [line.strip() for line in handle if line.startswith(".nodeset")]
+    with open(environment("SIGNOFF_NETLIST")) as handle:
+        lines += canceller_guesses(handle.read(), "xcanc", vdd)
 
     def rename(match):
         node = TOP_NAMES.get(match[1], match[1])
@@ -56,8 +62,8 @@ def transient_deck(code, tx, replica):
 .param des_amp={DESIRED_EMF:.9g} tx_amp={abs(tx):.9g} tx_deg={math.degrees(np.angle(tx)):.9g} rep_amp={0.89 if replica else 0}
 vsup vdd 0 {vdd}
 iref vdd iref 20u
-vckp ckp0 0 pulse(0 {vdd} 0 20p 20p {period / 2 - 20e-12:.6g} {period:.6g})
-vckm ckm0 0 pulse({vdd} 0 0 20p 20p {period / 2 - 20e-12:.6g} {period:.6g})
+vckp ckp0 0 pulse(0 {vdd} {CLOCK_START:.6g} 20p 20p {period / 2 - 20e-12:.6g} {period:.6g})
+vckm ckm0 0 pulse({vdd} 0 {CLOCK_START:.6g} 20p 20p {period / 2 - 20e-12:.6g} {period:.6g})
 rckp ckp0 ckp 50 noisy=0
 rckm ckm0 ckm 50 noisy=0
 {codes}
@@ -66,20 +72,60 @@ cbip bbi_p 0 1p
 cbim bbi_m 0 1p
 cbqp bbq_p 0 1p
 cbqm bbq_m 0 1p
-.ic v(xdut.xlo.mq)=0
-{top_level_guesses()}
-* ngspice's default tolerance for the transients alone: 1e-4 took 2.7 times the time for the same
-* 10 MHz tone (scratch run of 5 ns, 1444 against 726 timepoints)
+* the divider in one of its states: the held clock leaves one lo phase on, so the operating point puts
+* the mixer's switch side at the TIA inputs' level, as the running lo does (an .ic on mq alone left
+* every phase off and the coupling capacitors 0.1 V off their charge, for 25 ns of common-mode settling)
+.nodeset v(xdut.xlo.mq)=0 v(xdut.xlo.mqb)={vdd}
+{top_level_guesses(vdd)}
+* ngspice's default tolerance for the transients alone, for time: 1e-4 took 3.0 times as long and read
+* the TX-on gain 0.25 dB lower (27.11 against 27.37 dB; design notes, transient start states)
 .option reltol=1e-3
 .end
 """
 
 
-def tone(time, signal, frequency):
-    """Complex amplitude of one tone over a window of whole periods, on a uniform grid."""
-    grid = np.arange(START, STOP, STEP)
-    samples = np.interp(grid, time, signal)
-    return 2 * np.mean(samples * np.exp(-2j * math.pi * frequency * grid))
+def window(time, signal, start, stop):
+    """The samples from start to stop, the ends interpolated; a missing or garbled input raises."""
+    time, signal = np.asarray(time, dtype=float), np.asarray(signal, dtype=float)
+    if time.ndim != 1 or time.shape != signal.shape or time.size < 2:
+        raise ValueError("time and signal must be one vector each, of one length")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal)) and np.all(np.diff(time) > 0)):
+        raise ValueError("time must rise and every sample be finite")
+    if not time[0] <= start < stop <= time[-1]:
+        raise ValueError("the window reaches outside the samples")
+    inside = (time > start) & (time < stop)
+    return (np.concatenate(([start], time[inside], [stop])),
+            np.concatenate(([np.interp(start, time, signal)], signal[inside], [np.interp(stop, time, signal)])))
+
+
+def mean(time, signal, start, stop):
+    """Mean of a signal from start to stop, by the trapezoid rule on the simulator's own timepoints."""
+    grid, samples = window(time, signal, start, stop)
+    return np.trapezoid(samples, grid) / (stop - start)
+
+
+def tone(time, signal, frequency, start, stop):
+    """Complex amplitude c of a tone, signal = Re(c exp(j 2 pi f t)), over whole periods from start to stop."""
+    periods = (stop - start) * frequency
+    if round(periods) < 1 or abs(periods - round(periods)) > 1e-6:
+        raise ValueError(f"the window holds {periods:g} periods, not a whole number")
+    grid, samples = window(time, signal, start, stop)
+    return 2 * np.trapezoid(samples * np.exp(-2j * math.pi * frequency * grid), grid) / (stop - start)
+
+
+def period_gains(time, signal, frequency, start, reference, periods=PERIODS):
+    """Gain in dB of the tone in each whole period from start, against a reference amplitude."""
+    if not reference > 0:
+        raise ValueError("the reference amplitude must be positive")
+    edges = start + np.arange(periods + 1) / frequency
+    return [20 * math.log10(abs(tone(time, signal, frequency, a, b)) / reference) for a, b in zip(edges, edges[1:])]
+
+
+def trusted_drop(off, on, limit=SETTLE_LIMIT_DB):
+    """|G(TX off) - G(TX on)| in dB, or None where either run's gain moved by more than limit from one
+    period to the next."""
+    settle = max(abs(figures["gain_period_diff"]) for figures in (off, on))
+    return abs(off["gain_i"] - on["gain_i"]) if settle <= limit else None
 
 
 def run_transient(name, code, tx, replica):
@@ -89,17 +135,24 @@ def run_transient(name, code, tx, replica):
     with open(path, "w") as handle:
         handle.write(transient_deck(code, tx, replica))
     session = Session(path, os.path.join(folder, f"{name}.ngspice.log"))
+    with open(path) as handle:
+        check_guesses(session, handle.read())
     session.command("save bbi_p bbi_m bbq_p bbq_m xdut.rfp i(vsup)")
     session.command(f"tran {STEP:g} {STOP:g} 0 {2 * STEP:g}")
     time = session.vector("time")
     baseband_i = session.vector("bbi_p") - session.vector("bbi_m")
     baseband_q = session.vector("bbq_p") - session.vector("bbq_m")
+    reference = DESIRED_EMF / 2
+    periods = period_gains(time, baseband_i, BASEBAND_HZ, SETTLE, reference)
     figures = {
-        "gain_i": 20 * math.log10(abs(tone(time, baseband_i, 10e6)) / (DESIRED_EMF / 2)),
-        "gain_q": 20 * math.log10(abs(tone(time, baseband_q, 10e6)) / (DESIRED_EMF / 2)),
-        "rfp_1g1_mv": 1e3 * abs(tone(time, session.vector("xdut.rfp"), 1.1e9)),
-        "residual_100m_mv": 1e3 * abs(tone(time, baseband_i, 100e6)),
-        "power_mw": -1e3 * float(environment("SIGNOFF_VDD")) * np.mean(np.interp(np.arange(START, STOP, STEP), time, session.vector("i(vsup)"))),
+        "gain_i": 20 * math.log10(abs(tone(time, baseband_i, BASEBAND_HZ, SETTLE, STOP)) / reference),
+        "gain_q": 20 * math.log10(abs(tone(time, baseband_q, BASEBAND_HZ, SETTLE, STOP)) / reference),
+        "gain_period1": periods[0],
+        "gain_period2": periods[1],
+        "gain_period_diff": periods[1] - periods[0],
+        "rfp_1g1_mv": 1e3 * abs(tone(time, session.vector("xdut.rfp"), 1.1e9, SETTLE, STOP)),
+        "residual_100m_mv": 1e3 * abs(tone(time, baseband_i, 100e6, SETTLE, STOP)),
+        "power_mw": -1e3 * float(environment("SIGNOFF_VDD")) * mean(time, session.vector("i(vsup)"), SETTLE, STOP),
     }
     session.command("destroy all")
     return figures
@@ -126,11 +179,19 @@ def main():
     for name, figures in (("tx_off", off), ("tx_on", on)):
         print(f"{name}: gain I {figures['gain_i']:.3f} dB, Q {figures['gain_q']:.3f} dB, 1.1 GHz at rfp "
               f"{figures['rfp_1g1_mv']:.3f} mV, 100 MHz at bbi {figures['residual_100m_mv']:.3f} mV, {figures['power_mw']:.3f} mW")
+        for key in ("gain_period1", "gain_period2", "gain_period_diff"):
+            print(f"{key}_{name}_db = {figures[key]:.4f}")
+    print(f"gain_settle_db = {max(abs(off['gain_period_diff']), abs(on['gain_period_diff'])):.4f}")
     print(f"conv_gain_db = {off['gain_i']:.3f}")
     print(f"conv_gain_q_db = {off['gain_q']:.3f}")
     print(f"power_mw = {off['power_mw']:.3f}")
-    print(f"gain_drop_db = {abs(off['gain_i'] - on['gain_i']):.4f}")
     print(f"rfp_tx_on_mv = {on['rfp_1g1_mv']:.3f}")
+    drop = trusted_drop(off, on)
+    if drop is None:
+        print(f"gain drop not reported: a gain moved by more than {SETTLE_LIMIT_DB} dB from one 10 MHz period to the next",
+              file=sys.stderr)
+    else:
+        print(f"gain_drop_db = {drop:.4f}")
 
 
 if __name__ == "__main__":

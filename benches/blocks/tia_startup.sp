@@ -15,15 +15,17 @@ rwm inm swm 20 noisy=0
 cwm swm 0 0.5p
 clp outp 0 1p
 clm outm 0 1p
-vhold hold 0 dc 0 pwl(0 1 1.99u 1 2u 0)
+vhold hold 0 dc 1 pwl(0 1 1.99u 1 2u 0)
 .model shold sw vt=0.5 vh=0 ron=100 roff=1e12
 s1 inp vdd hold 0 shold
 s2 inm vdd hold 0 shold
 s3 outp vdd hold 0 shold
 s4 outm vdd hold 0 shold
 x1 vdd 0 inp inm outp outm vcm ibias tia
-* no .ic: the operating point with ibias off and the holds on is the state after a long wait,
-* its floating nodes set by the devices' leakage
+* no .ic: the operating point with ibias off and the holds on (hold's dc value) is the state after a
+* long wait. with the pull-downs on against the holds, the pair's tail and first-stage nodes balance on
+* leakage and newton, gmin and source stepping fail; ngspice's transient operating point is that state
+* (inputs 1.118 v, outputs 1.140 v, su2 at vdd; 1 ms more of hold moves n1p 0.45 -> 0.48 v, the rest < 5 mv)
 .control
 save v(outp) v(outm) v(inp) v(inm) v(x1.su2) v(x1.cms) v(x1.pb)
 tran 2n 10u

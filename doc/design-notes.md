@@ -162,6 +162,35 @@ another deck is named.
   with the working tree's changes: 46.9, 45.9, 47.9 and 47.6 dB; the least margin 66.3, 69.0, 67.6
   and 61.5 deg, the TIA's CMFB each time).
 
+## Drawn canceller
+
+- **LVS refused the schematic while it held its estimated wire loads** ("ideal elements"). Fix: the
+  `cparasitic` loads left `cells/canceller.spice` before its first LVS; the extracted netlist carries
+  the drawn wiring instead.
+- **rfp carried 556 fF of wiring in the first drawing** (signoff's extraction, against 150 fF
+  estimated). Cause: each switch's Metal2 stripes ran the whole finger, over the rfp and branch-node
+  lines, and a gnd line ran beside rfp. Fix: Metal2 only near the stripe's own line, the gnd line
+  moved away: 321 fF, of which 165 fF to the unit branch nodes and 115 fF to gnd.
+- **192 fF between txp and txm** in the first drawing. Cause: each bus ran under the other branch's
+  MIM bottom plates. Fix: each bottom plate reaches its own bus by a tab, and the R buses are spaced
+  further apart: 80 fF.
+- **Readings on the extracted canceller take 0.62 to 0.70 s**, against 0.32 s on the schematic
+  (25 readings timed in one session on the netlists of a `signoff sim ... trim --corner typical` run of
+  commit 800ff8b). Cause: the extracted netlist simulates 660 MOS devices (each two-finger switch is
+  two devices) against 428, 116 shorted dummy passives and 3151 wiring capacitors, 3235 equations; and
+  every operating point carries a fixed cost of about 0.25 s (the models' first evaluation and a matrix
+  reorder at each analysis) whatever its Newton iterations. Tried: first guesses on every node from a
+  solved operating point cut the iterations from 27-39 to 5-13 a reading but not the time (0.58 against
+  0.61 s), so it was taken out again; KLU aborted the .ac. The cancel bench takes about 5 minutes a run
+  at 41 readings a search (cancel, typical, extracted canceller).
+- **S11 at fast missed the stretch row on the extracted canceller** (-9.54 dB at the worst trimmed
+  code, -11.7 dB at codes zero; nf, four corners, commit 3ad0174). The extracted rfp capacitance
+  helped NF (4.98 dB at slow, 5.22 dB on the schematic) but left the match centred away from fast.
+  Runs of `signoff sim signoff/ishcan.toml nf --corner fast,slow` on copies of 3ad0174 with one change
+  each: primary 5.0 nH, -8.65 dB at fast; primary 6.0 nH, -9.68 dB with NF 5.18 dB at slow; input
+  capacitor 2.7 pF, -8.50 dB; 3.3 pF, -10.59 dB with NF 4.98 dB; 3.5 pF, -11.29 dB at fast and
+  -14.80 dB at slow with NF 5.01 dB at slow. Fix: the input capacitor is 3.5 pF (48.5 um square).
+
 ## Crossed corners
 
 Each block's shortest bench, run once outside CI at crossings of the specification's ranges that the
@@ -205,3 +234,51 @@ against 4.98 dB at slow. Two things the table shows that no row judges: the TIA'
 its R_F and C_F, 17.2 MHz with wcs passives and 26.9 MHz with bcs; and at sf, and at ff 85 C, the
 start-up bench's holds keep the outputs at 0.43 to 0.90 V rather than at vdd, so there its pass is
 not a test of the stuck state.
+
+## Transient start states (rx and TIA start-up benches)
+
+- **The rx gain moved with the window's start**: 26.85, 27.21, 27.21 and 27.16 dB for one-period
+  windows from 20, 30, 35 and 40 ns (TX on, code R -21 C -6, typical), and the drop read 0.17 dB from
+  the window at 40 ns. Scratch copies of the bench's two decks, run to 200 ns with inner nodes saved
+  (typical, commit 2771817, schematic canceller), showed three causes. (1) TX on: the replica starts
+  at 0 ns but the leakage reaches the antenna through the 2 ns coupling network only at 2 ns; for
+  those 2 ns rfp carried the uncancelled replica current (150-190 mV peak to peak, against 10-25 mV
+  after), which the running mixer turned into a kick of -115 mV (I) and -295 mV (Q) at the baseband
+  outputs. (2) Both runs: the desired tone's own start. Both decay with the baseband's time constant,
+  about 10 ns (the I output's one-period mean falls to 0.4 every 10 ns). The kick held the TX-on gain
+  at 27.16 dB from 40 ns against 26.90 dB settled (windows from 80 ns), so the drop read 0.17 dB where
+  the settled gains give 0.39 dB; the tone's start alone left the TX-off gain 0.037 dB high from 40 ns
+  and 0.005 dB from 60 ns. (3) The `.ic` on the divider's mq alone held that node through the
+  operating point and pulled mqb to 0.18 V, so every lo phase was off and the mixer's switch side sat
+  at 0.24 V instead of the TIA inputs' 0.347 V; once the lo ran, the coupling capacitors' charge
+  settled through R_F into about 20 pF at the TIA inputs (25 ns), in common mode only: the gain was the
+  same without it. Fix: first guesses for both divider nodes instead of the `.ic` (the held clock
+  leaves one lo phase on, so the operating point puts the switch side where the running lo keeps it),
+  the clock held for the first 5 ns so that the leakage has arrived before anything is down-converted,
+  and two whole 10 MHz periods as the window, each period's gain printed with their difference; the
+  bench withholds gain_drop_db where a difference exceeds 0.05 dB. With the window from 50 ns (rx,
+  typical, commit 800ff8b with this change, extracted canceller, code R -21 C -7): TX off 27.495 and
+  27.473 dB (difference -0.022 dB), TX on 27.034 and 27.023 dB (-0.011 dB), conversion gain 27.48 dB,
+  drop 0.46 dB, power 20.50 mW. The TIA's bandwidth is 16.9 MHz at slow against 21.2 MHz at typical
+  (tia_block, commit 46d9acf), so the baseband's time constant is about 13 ns there and the same
+  difference would be about 0.05 dB: the window now starts at 60 ns, 4.3 of those time constants
+  after the clock starts.
+- **The TIA start-up bench's operating point fell back to a transient one** at typical. Its hold
+  source had a dc value of 0, so Newton, gmin and source stepping were tried with the holds off and
+  ibias off, and even with the dc value 1 (holds on, the state meant) all three fail: with the
+  start-up pull-downs on against the holds, the input pair's tail and the first-stage nodes balance on
+  leakage (scratch copies of the cell: with the pull-downs removed, or gated off as in the planted
+  fault, the operating point converges). ngspice's transient operating point is that held state:
+  inputs 1.118 V, outputs 1.140 V, su2 at vdd, ibias at 0.25 mV; 1 ms more of hold in a scratch run
+  moved n1p from 0.45 to 0.48 V and no other node by more than 5 mV. Fix: the hold's dc value is 1 and
+  the deck says which state is meant. startup_ok = 1 at typical, 0 with the planted fault
+  (tia_startup, typical, commit 800ff8b with this change).
+- **reltol 1e-3 moves the TX-on gain by 0.25 dB.** The rx transients run at ngspice's default reltol
+  of 1e-3 for time. The TX-on deck of the rx bench (typical, window from 50 ns, code R -21 C -7 on the
+  schematic canceller of commit 2771817, scratch copies of the deck differing only in reltol) gave at
+  1e-3: gain 27.366 dB (periods 27.366, 27.366), 9.02 mV of 1.1 GHz at rfp, 27.7 mV of 100 MHz at bbi,
+  20.512 mW, 32353 timepoints in 904 s; at 1e-4: 27.113 dB (27.117, 27.109), 7.32 mV, 22.5 mV,
+  20.509 mW, 80400 timepoints in 2721 s. The cancelled residual is a small difference of two large
+  currents, and 1e-3 leaves it 20% high. TX off at 1e-3 on the same netlist (window from 60 ns): 27.287 dB
+  (27.290, 27.285), 978 s. Open: TX off at 1e-4 was not run; if it moves little, 1e-3 reads the TX-on
+  gain high and the drop low by about 0.25 dB, and 1e-4 triples the bench's time.
