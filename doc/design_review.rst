@@ -113,7 +113,7 @@ stands in the design.
      - ``benches/frontend.py`` (``canceller_guesses``, ``check_guesses``),
        ``tests/test_guesses.py``; cancel, nf, rx and trim on the extracted canceller,
        ``readings_max``
-     - STATE_D1
+     - built
    * - D2
      - The kit's cap_cmim takes its top plate first and netgen does not permute it; the schematic
        wrote the unit capacitors with the replica first, the reverse of the drawn orientation, so
@@ -122,7 +122,7 @@ stands in the design.
      - Unit capacitors written ``np txp`` and ``nm txm``: bottom plate on the replica side, top
        plate on the switch side, in the schematic and in the layout.
      - LVS of the canceller (``signoff/canceller.toml``)
-     - STATE_D2
+     - built
    * - D3
      - The model's rfp equation took txp and txm as AC grounds and left out the canceller's fixed
        capacitance on rfp: 0.5 dB and 2.5 to 7 degrees off at full scale.
@@ -145,3 +145,40 @@ stands in the design.
      - The logic bench runs at typical with its blocks listed; only the flow bench has no corner.
      - logic bench, rows logic_bench and logic_reset
      - not built: the register and the model
+   * - F1
+     - In the TX-on transient the 10 MHz gain read 26.85 to 27.21 dB for one-period windows from 20
+       to 40 ns, and the gain drop (0.17 dB) was of the order of that spread: the replica reached rfp
+       2 ns before the leakage, and the kick and the tone's own start were still decaying.
+     - high
+     - The clock is held until the leakage has arrived, the divider is guessed in a running state,
+       and the gain is taken over two whole periods from 60 ns; each period's gain is printed and the
+       drop is withheld unless they agree within 0.05 dB. reltol 1e-3 and 1e-4 were compared once.
+     - rx bench: ``gain_settle_db`` (row rx_settled), each period's gain; ``tests/test_rx_window.py``
+     - built; reltol 1e-3 reads the TX-on gain 0.25 dB high (design notes)
+   * - F2
+     - The LNTA's CMFB showed 12 dB of DC loop gain and 49.6 degrees at slow_cold.
+     - medium
+     - The figure was the loops deck's transient operating point, not the circuit (46 dB once
+       solved). The crossed corners found the real weak point, 30.0 dB at fast transistors, 85 C and
+       1.14 V, where the amplifier's output device had 0.10 V across it; the sense divider now takes
+       0.875 of the output common mode (42.3 dB there, 46 to 48 dB at the four corners).
+     - loops bench: ``lnta_cmfb_dc_db`` (rows lnta_cmfb_gain and lnta_cmfb_gain_hot_low, at least
+       30 dB); crossed corners in the design notes
+     - built
+   * - F3
+     - The loops deck fell back to a transient operating point at slow_cold, and tia_startup at
+       typical, so their results could rest on an unsolved state.
+     - medium
+     - loops: a first guess for the TIA's bias node, which the bench's 20 uA drove from 0 V; every
+       corner now solves by Newton iteration. tia_startup: its holds are on at the operating point,
+       and the transient operating point is shown to be the held state that the bench means.
+     - loops and tia_startup logs at every corner; row tia_startup and its planted fault
+     - built
+   * - F4
+     - The review table called the review the work of three reviewers by hand and kept its coverage
+       in a second document.
+     - low
+     - One table in ``doc/``, its coverage column merged, the wording as done: by reading and hand
+       calculation.
+     - this table
+     - built

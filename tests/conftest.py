@@ -12,9 +12,18 @@ for folder in (ROOT, ROOT / "benches"):
         sys.path.insert(0, str(folder))
 
 
-@pytest.fixture(scope="session")
-def cancel_bench():
-    spec = importlib.util.spec_from_file_location("cancel_bench", ROOT / "benches" / "cancel.py")
+def load_bench(name):
+    spec = importlib.util.spec_from_file_location(f"{name}_bench", ROOT / "benches" / f"{name}.py")
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module
+
+
+@pytest.fixture(scope="session")
+def cancel_bench():
+    return load_bench("cancel")
+
+
+@pytest.fixture(scope="session")
+def rx():
+    return load_bench("rx")

@@ -1,21 +1,10 @@
-import importlib.util
 import math
-import pathlib
 
 import numpy as np
 import pytest
 
-ROOT = pathlib.Path(__file__).resolve().parent.parent
 F = 10e6
 T = 1 / F
-
-
-@pytest.fixture(scope="module")
-def rx():
-    spec = importlib.util.spec_from_file_location("rx_bench", ROOT / "benches" / "rx.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 def uneven_time(stop, points=4001, seed=1):
