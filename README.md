@@ -9,7 +9,8 @@ sign cap_cmim C-DAC, 31 unit cells each, every branch steered to rfp or to groun
 sees the same load at every code. Its twelve code bits are found once per handset at final test by
 the Python procedure in `trim/`, which ships with the macro. Every block is transistors on the kit's
 sg13_lv devices, rppd resistors and MIM capacitors (the balun is a lumped model, as the kit has no
-inductor model for ngspice).
+inductor model for ngspice). The canceller is drawn (`layout/canceller.py`), passes the kit's DRC and
+LVS, and is simulated extracted in every bench that holds it.
 
 ```
   TX source -> 2 ns LC coupling network --(copied into the antenna EMF)---------+
@@ -20,7 +21,7 @@ inductor model for ngspice).
   | 31 + 31 steered units          |                                          |
   +-------------+------------------+                                        rfin
                 | i_canc                                                      |
-                +------------------------------------ rfp <------ cs 3 pF ---+
+                +------------------------------------ rfp <---- cs 3.5 pF ---+
                                                        |
                                      balun (k 0.7, Q 10): N secondary (CT gnd), P secondary (CT vdd)
                                                        |
@@ -49,37 +50,49 @@ TX- branches (r_s = 1). C likewise.
 
 ## Results
 
-All figures are from the whole sign-off run that CI made on commit f5640d8 (`signoff run
-signoff/ishcan.toml` in a clean clone, 22 minutes 27 seconds of wall time on 8 cores, 164 core-minutes;
-verdict SIGNOFF OPEN, every open item on `signoff/pending`). Every block is simulated from its
-schematic with estimated wire loads; nothing is extracted yet. Corners: typical (tt, 1.20 V, 27 C),
-slow (ss, 1.14 V, 85 C), slow_cold (ss, 1.14 V, -40 C), fast (ff, 1.26 V, -40 C); passives follow
-(wcs at the slow corners, bcs at fast).
+All figures are from the CI run of commit 1ef1fc0 (`.ci/run` in a clean clone with an empty HOME:
+`signoff run` on `signoff/canceller.toml`, SIGNOFF PASS, and on `signoff/ishcan.toml`, SIGNOFF OPEN
+with every open item on `signoff/pending`; 73 minutes 23 seconds of wall time on 8 cores, with one
+scratch simulation running beside it). The canceller is simulated from its drawn layout, extracted
+with wiring capacitance; the balun, LNTA, mixer, LO generator, TIAs and bias are schematics with
+estimated wire loads (signoff marks each row "met on the schematic" for that reason). Corners:
+typical (tt, 1.20 V, 27 C), slow (ss, 1.14 V, 85 C), slow_cold (ss, 1.14 V, -40 C), fast (ff, 1.26 V,
+-40 C); passives follow (wcs at the slow corners, bcs at fast).
 
-| row | limit | typical | worst corner | state |
+| row | limit | typical | worst corner | source |
 |---|---|---|---|---|
-| cancellation at 1.1 GHz after trim, typical | at least 25 dB | 31.6 dB | | met (schematic) |
-| cancellation, every corner, 5 mismatch samples each | at least 22 dB | 31.1 dB (least sample) | 29.5 dB (slow_cold, sample 5) | met (schematic) |
-| width with at least 15 dB of cancellation | at least 15 MHz | 24.5 MHz | 24.0 MHz (fast) | met (schematic) |
-| width with at least 20 dB of cancellation (stretch, typical) | at least 10 MHz | 11.9 MHz | | met (schematic) |
-| conversion gain, antenna to baseband I, 1.21 GHz in, 1.2 GHz LO | at least 20 dB | 27.3 dB | 26.9 dB (slow) | met (transistors) |
-| gain drop with -10 dBm of leakage, trimmed | at most 1 dB | 0.17 dB | 0.37 dB (slow) | met (transistors) |
-| NF of the LNTA at the trimmed codes, 1.2 GHz (.noise estimate) | at most 5.5 dB | 4.51 dB | 5.22 dB (slow) | met (transistors) |
-| power, typical | at most 24 mW | 20.5 mW | | met (transistors) |
-| S11 at 1.2 GHz, trimmed codes (stretch) | at most -10 dB | -11.0 dB | -9.2 dB (fast) | missed at fast |
-| least phase margin of every feedback loop | at least 45 deg | 66.3 deg | 49.6 deg (slow_cold, LNTA CMFB) | met (transistors) |
+| cancellation at 1.1 GHz after trim, typical | at least 25 dB | 29.7 dB | | extracted canceller |
+| cancellation, every corner, 5 mismatch samples each | at least 22 dB | 29.7 dB (least sample) | 26.8 dB (slow_cold, sample 3) | extracted canceller |
+| width with at least 15 dB of cancellation | at least 15 MHz | 22.4 MHz | 22.4 MHz (typical) | extracted canceller |
+| width with at least 20 dB of cancellation (stretch, typical) | at least 10 MHz | 10.4 MHz | | extracted canceller |
+| conversion gain, antenna to baseband I, 1.21 GHz in, 1.2 GHz LO | at least 20 dB | 27.5 dB | 26.9 dB (slow) | transistors, canceller extracted |
+| gain drop with -10 dBm of leakage, trimmed | at most 1 dB | 0.04 dB | 0.19 dB (slow) | transistors, canceller extracted |
+| NF of the LNTA at the trimmed codes, 1.2 GHz (.noise estimate) | at most 5.5 dB | 4.30 dB | 5.01 dB (slow) | transistors, canceller extracted |
+| power, typical | at most 24 mW | 20.5 mW | | transistors, canceller extracted |
+| S11 at 1.2 GHz, trimmed codes (stretch) | at most -10 dB | -13.2 dB | -11.3 dB (fast) | transistors, canceller extracted |
+| least phase margin of every feedback loop | at least 45 deg | 66.3 deg | 61.5 deg (fast, TIA CMFB) | schematic |
 | model agreement (gain, phase) and search accuracy | 0.5 dB, 3 deg, 95% | | | not built (pending) |
 | trim-code logic bench, reset, flow and slacks | | | | not built (pending) |
-| highest divider clock (project row) | at least 4.0 GHz | 5.25 GHz | 4.25 GHz (slow, slow_cold) | met (transistors) |
-| TIA start-up from inputs and outputs at vdd (project row) | 1 | 1 | 1 at every corner | met (transistors) |
-| antenna port: source resistance, NF of a 50 ohm load at 290 K (bench self-checks) | 50 ohm, 3.01 dB | 50.0 ohm, 3.010 dB | the same at every corner | met |
+| canceller alone: full-scale Norton current, R and C | 2.88 to 5.76 mA | 4.13, 4.23 mA | 3.76 mA (R at slow, C at fast) | extracted canceller |
+| highest divider clock (project row) | at least 4.0 GHz | 5.25 GHz | 4.25 GHz (slow, slow_cold) | schematic |
+| TIA start-up from inputs and outputs at vdd (project row) | 1 | 1 | 1 at every corner | schematic |
+| DC loop gain of the LNTA's CMFB (project rows) | at least 30 dB | 46.9 dB | 45.9 dB (slow); 42.3 dB at ff, 85 C, 1.14 V | schematic |
+| rx transients settled: gain change between two 10 MHz periods (project row) | at most 0.05 dB | 0.012 dB | 0.032 dB (slow) | transistors, canceller extracted |
+| antenna port: source resistance, NF of a 50 ohm load at 290 K (bench self-checks) | 50 ohm, 3.01 dB | 50.0 ohm, 3.010 dB | the same at every corner | bench |
 
-Other figures of the same run: canceller full scale 4.17 mA (R) and 4.22 mA (C) at typical, 89.1 deg
-apart, so -10 dBm of leakage is 0.69 of full scale (0.73 to 0.79 at the other corners); at most 42
-readings a search; NF with codes zero 2.73 dB at typical and 3.34 dB at slow; power 17.2 to 23.8 mW at
-the other corners. The planted fault (the TIA's start-up path disabled) is caught by the start-up row.
-One reading of the trim search costs 0.32 s at typical and 0.37 s at slow_cold on the front end's
-netlist (26 readings timed in one session, a separate run of the same commit's netlists).
+Other figures of the same run: the drawn canceller takes 0.070 mm2 (69,872 um2) and carries 7.07 pF
+of extracted wiring capacitance in all, 0.32 pF of it on rfp; DRC clean in the kit's KLayout deck,
+LVS 536 devices and 17 ports matched. Its full scale in the front end is 4.13 mA (R) and 4.23 mA (C)
+at typical, 89.0 deg apart, so -10 dBm of leakage is 0.75 of full scale (0.79 to 0.85 at the other
+corners). A search takes at most 46 readings; NF with codes zero is 2.70 dB at typical and 3.31 dB
+at slow; power is 17.2 to 23.8 mW at the other corners. The planted faults are caught: the TIA's
+start-up path disabled (start-up row) and one canceller unit drawn on its neighbour group's enable
+lines (LVS). One trim reading costs 0.62 to 0.70 s on the extracted canceller at typical (25 readings
+timed in one session on the netlists of a `signoff sim` run of commit 800ff8b), against 0.32 s on the
+schematic.
+
+![The drawn canceller: decode and group drivers at the left, the C array below and the R array above,
+the rfp trunk down the middle](doc/canceller_layout.png)
 
 ## Set-up and use
 
@@ -87,15 +100,19 @@ On a fresh machine of this kind (Debian with ngspice 45, the IHP kit under `$PDK
 `signoff` command installed), two commands do everything:
 
     make typical     # the whole receiver on transistors at 27 C: every bench at the typical corner
-    make check       # the procedure's tests, the whole sign-off, then the open items
+    make check       # the procedure's tests, the canceller's and the receiver's sign-off, the open items
 
-`make check` is what CI runs (`.ci/run`). Other targets: `make corners` (every corner and the
-canceller's mismatch samples, the whole sign-off), `make trim CORNER=slow` (the production search
-on the transistors at one corner, printing the R and C codes, their signs and the residual),
-`make test` (the procedure's tests alone), `make gmid` (the gm/ID tables).
+`make check` is what CI runs (`.ci/run`). Other targets: `make layout` (draws the canceller with the
+kit's PCells, writes `doc/canceller_layout.png`, then signs it off as a drawn block: DRC, LVS, C-only
+extraction and its full-scale row), `make corners` (every corner and the canceller's mismatch
+samples, the receiver's whole sign-off), `make trim CORNER=slow` (the production search on the
+transistors at one corner, printing the R and C codes, their signs and the residual), `make test`
+(the procedure's tests alone), `make gmid` (the gm/ID tables). Every target that simulates draws the
+canceller first, into `build/layout/` (the GDS is never committed).
 
 The project needs the `signoff` command, which judges the benches against the specification's rows
-(`signoff/ishcan.toml`, which includes the locked `signoff/ishcan.limits.toml`). Its last line is the
+(`signoff/ishcan.toml` and `signoff/canceller.toml`, which include the locked
+`signoff/ishcan.limits.toml` and `signoff/canceller.limits.toml`). Its last line is the
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the
 list of open items, `signoff/pending`, which CI prints.
 
@@ -116,16 +133,24 @@ tone. The model target comes with the real-number model.
 | folder | contents |
 |---|---|
 | `cells/` | one block a file (`canceller`, `balun`, `lnta`, `mixer`, `lo_gen`, `tia`, `bias`), and the top `ishcan.spice` |
+| `layout/` | the canceller's gdstk script on the kit's PCells, and its picture |
 | `benches/` | the antenna port and coupling network, the front-end and receiver benches, block benches in `blocks/` |
 | `trim/` | the search, the case arithmetic, the ngspice session and the transistor target |
 | `gmid/` | the gm/ID table builder and its tables |
-| `signoff/` | the sign-off configuration, the locked limits and the open items |
+| `signoff/` | the sign-off configurations, the locked limits and the open items |
 | `tests/` | pytest cases (`cases/` inputs written here), planted faults (`faults/`) |
-| `doc/`, `docs/` | the design review, the review's coverage, the design notes |
+| `doc/` | the design review with its coverage, the design notes with the crossed corners, the layout's picture |
 
 ## Estimates and caveats
 
 NF is a .noise estimate of the LNTA's output current into a fixed load standing in for the mixer's
 input impedance: ngspice has no periodic noise analysis, so the mixer's noise folding is not in it.
-Every block is a schematic with estimated wire loads; the canceller's layout, the real-number model and
-the trim-code register are not built yet (see `signoff/pending`).
+The canceller is drawn and extracted with wiring capacitance only; the other blocks are schematics
+with estimated wire loads. The rx transients run at ngspice's reltol of 1e-3 for time: on one
+netlist, 1e-4 read the TX-on gain 0.25 dB lower and the TX-off gain 0.016 dB higher, so the gain drop
+is uncertain by about 0.25 dB (design notes). The TIA start-up bench starts from ngspice's transient
+operating point on purpose: with the start-up pull-downs fighting the holds no DC method converges,
+and that point is the held state the bench means. CI takes about 73 minutes on 8 cores against its
+30-minute aim, because the rx bench's two 260 ns transients on the extracted canceller took 46 to 52
+minutes a corner in that run (listed in `signoff/pending`). The real-number model and the trim-code register
+are not built yet (see `signoff/pending`).

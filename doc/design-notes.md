@@ -280,5 +280,9 @@ not a test of the stuck state.
   20.512 mW, 32353 timepoints in 904 s; at 1e-4: 27.113 dB (27.117, 27.109), 7.32 mV, 22.5 mV,
   20.509 mW, 80400 timepoints in 2721 s. The cancelled residual is a small difference of two large
   currents, and 1e-3 leaves it 20% high. TX off at 1e-3 on the same netlist (window from 60 ns): 27.287 dB
-  (27.290, 27.285), 978 s. Open: TX off at 1e-4 was not run; if it moves little, 1e-3 reads the TX-on
-  gain high and the drop low by about 0.25 dB, and 1e-4 triples the bench's time.
+  (27.290, 27.285), 978 s; at 1e-4: 27.303 dB (27.306, 27.300), 73585 timepoints in 2991 s (same deck
+  and netlist). TX off moves by 0.016 dB and TX on by 0.25 dB, so on this netlist (TX on read
+  from 50 ns, TX off from 60 ns) the drop is 0.19 dB at 1e-4 and 0.08 dB at 1e-3 (the TX-on gain above
+  the TX-off one). Left as it is: the bench keeps 1e-3, because 1e-4 takes three times as long and the
+  rx bench already sets CI's wall time; the drop it prints is uncertain by about 0.25 dB, against a
+  limit of 1 dB.
