@@ -132,11 +132,11 @@ def run_transient(name, code, tx, replica):
     """One transient in an ngspice session of its own."""
     folder = environment("SIGNOFF_DIR")
     path = os.path.join(folder, f"{name}.sp")
+    deck = transient_deck(code, tx, replica)
     with open(path, "w") as handle:
-        handle.write(transient_deck(code, tx, replica))
+        handle.write(deck)
     session = Session(path, os.path.join(folder, f"{name}.ngspice.log"))
-    with open(path) as handle:
-        check_guesses(session, handle.read())
+    check_guesses(session, deck)
     session.command("save bbi_p bbi_m bbq_p bbq_m xdut.rfp i(vsup)")
     session.command(f"tran {STEP:g} {STOP:g} 0 {2 * STEP:g}")
     time = session.vector("time")
