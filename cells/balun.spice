@@ -1,8 +1,5 @@
-* balun: lumped three-winding transformer, primary p-pg, n secondary sn1-sn2 (centre tap snc), p secondary sp1-sp2 (centre tap spc).
-* ports: p pg sn1 sn2 snc sp1 sp2 spc; dots at p, sn1, sp1 (sn1 and sp1 in phase with p).
-* k = 0.7 primary to each secondary, 0.5 between the secondaries, 0.9 between the halves of a secondary.
-* loss: one series r a winding (split between the halves) for q = 10 at 1.2 ghz. no model in the kit: ideal l and k.
-* match centred on the canceller's average trimmed load at rfp (about 0.4 pf and 3 ms), not on code zero.
+* balun: lumped three-winding transformer, ideal l and k (the kit has no inductor model for ngspice)
+
 .subckt balun p pg sn1 sn2 snc sp1 sp2 spc
 Lp p xp 5.5n                  $ primary: ~1.5:1 on 2.47n secondaries; its shunt l absorbs ~0.4 pf of trimmed canceller c (9.5n left s11 -7.7 db, nf 5.5 db)
 Rp xp pg 4.15                 $ q 10 at 1.2 ghz: w l / 10; the smaller l also cuts this loss (7.16 ohm at 9.5n)
@@ -16,6 +13,7 @@ Lq2 spc xq2 0.65n             $ as lq1
 Rq2 xq2 sp2 0.93              $ as rn1
 Kn Ln1 Ln2 0.9                $ halves of one spiral, tightly coupled
 Kq Lq1 Lq2 0.9                $ as kn
+* dots at p, sn1 and sp1
 Kp1 Lp Ln1 0.6818             $ 0.7 sqrt((1 + 0.9) / 2): whole secondary at k = 0.7
 Kp2 Lp Ln2 0.6818             $ as kp1
 Kp3 Lp Lq1 0.6818             $ as kp1

@@ -1,7 +1,5 @@
-* bias: mirrors from one external 20 ua reference; no self-biased core, so no start-up state.
-* ports: vdd gnd iref (20 ua in) vbn (lnta nmos gate, 4 ma a branch) vbp (pmos diode, 20 ua)
-*        ibias_i ibias_q (20 ua each, sourced) vcm (0.35 v, gates only)
-* budget: 0.31 mw at typical (iref 20 ua, vbp 20 ua, vbn 175 ua, tia 2 x 20 ua, vcm 10 ua), under the 0.5 mw row.
+* bias: mirrors from the external 20 ua reference, no self-biased core
+
 .subckt bias vdd gnd iref vbn vbp ibias_i ibias_q vcm
 Mr iref iref gnd gnd sg13_lv_nmos w=3u l=1u ng=1              $ reference diode, 20 ua at id/w 6.7, gm/id 9.5 (nmos_tt.csv l=1u)
 Mc vbp iref gnd gnd sg13_lv_nmos w=3u l=1u ng=1               $ 1:1 copy of iref into the pmos diode

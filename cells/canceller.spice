@@ -1,11 +1,4 @@
-* canceller: passive TX-leakage canceller, sign-magnitude R-DAC and C-DAC into rfp
-* ports: vdd gnd txp txm rfp r_s r_b4 r_b3 r_b2 r_b1 r_b0 c_s c_b4 c_b3 c_b2 c_b1 c_b0
-* 31 R units (rppd, 4.75 kohm) and 31 C units (cap_cmim, 30 fF, 4.8 kohm at 1.1 GHz), groups 16-8-4-2-1,
-* each unit its own instance so that every unit draws its own mismatch. full scale about 4.2 mA
-* from the +6 dBm replica. static decode, 0 mW.
-*
-* every branch is steered, never opened: its inner node goes to rfp or to gnd, so the replica
-* sees the same load at every code and each switch has only the residual at rfp across it.
+* canceller: steered sign-magnitude r-dac and c-dac into rfp
 
 .subckt canceller vdd gnd txp txm rfp r_s r_b4 r_b3 r_b2 r_b1 r_b0 c_s c_b4 c_b3 c_b2 c_b1 c_b0
 
@@ -35,7 +28,7 @@ xcm1 vdd gnd c_b1 c_sb cm1 cmb1 canc_steer
 xcp0 vdd gnd c_b0 c_s cp0 cpb0 canc_steer
 xcm0 vdd gnd c_b0 c_sb cm0 cmb0 canc_steer
 
-* R-DAC units
+* R-DAC units, each its own instance so that each draws its own mismatch
 xr4_0 txp txm rfp gnd rp4 rpb4 rm4 rmb4 canc_runit
 xr4_1 txp txm rfp gnd rp4 rpb4 rm4 rmb4 canc_runit
 xr4_2 txp txm rfp gnd rp4 rpb4 rm4 rmb4 canc_runit
@@ -111,7 +104,8 @@ xc0_0 txp txm rfp gnd cp0 cpb0 cm0 cmb0 canc_cunit
 
 .ends canceller
 
-* R unit: a TX+ and a TX- branch, each steered by a pair of switches
+* R unit: a TX+ and a TX- branch, each steered by a pair of switches. A branch is never opened, so the
+* replica sees one load at every code and each switch has only the residual at rfp across it.
 .subckt canc_runit txp txm rfp gnd enp enpb enm enmb
 xrp txp np gnd rppd w=1u l=18u b=0   ; 260 ohm/sq x 18 + 2 x 35 ohm heads = 4.75 kohm
 xrm txm nm gnd rppd w=1u l=18u b=0

@@ -1,7 +1,4 @@
-* ishcan: 1-2 GHz current-mode receiver front end with a passive TX-leakage canceller
-* ports: vdd gnd rfin (antenna) txp txm (TX replica) ckp ckm (2 x LO clock) iref (20 uA in)
-*        r_s r_b4..r_b0 c_s c_b4..c_b0 (canceller codes) bbi_p bbi_m bbq_p bbq_m (baseband outputs)
-* about 19 mW at typical with a 2.4 GHz clock
+* ishcan: receiver front end with its tx-leakage canceller
 
 .subckt ishcan vdd gnd rfin txp txm ckp ckm iref r_s r_b4 r_b3 r_b2 r_b1 r_b0 c_s c_b4 c_b3 c_b2 c_b1 c_b0
 + bbi_p bbi_m bbq_p bbq_m

@@ -1,8 +1,5 @@
-* lnta: complementary cross-coupled common-gate lnta, class ab, current reuse (n and p drains joined).
-* ports: vdd gnd sn1 sn2 (n secondary, ct at gnd) sp1 sp2 (p secondary, ct at vdd; sn1 and sp1 in phase)
-*        outp outm (current outputs, dc vdd/2) vbn (nmos gate bias) vbp (gate of the pmos mirror in bias)
-* budget: 4 ma a branch, 8 ma (9.6 mw) at typical; input devices at gm/id 10 from gmid/tables/*_tt.csv.
-* output cm held at vdd/2 by a slow cmfb on the pmos gates (dominant pole: amplifier output and rbp into the coupling caps; 70 deg, 8 mhz).
+* lnta: complementary cross-coupled common-gate stage, class ab, n and p drains joined
+
 .subckt lnta vdd gnd sn1 sn2 sp1 sp2 outp outm vbn vbp
 Mn1 outp gn1 sn1 gnd sg13_lv_nmos w=168u l=0.13u ng=24   $ gm/id 10 at 4 ma -> id/w 23.9 ua/um (nmos_tt.csv l=0.13u, vgs 0.575): 168u, 40 ms; 7u fingers
 Mn2 outm gn2 sn2 gnd sg13_lv_nmos w=168u l=0.13u ng=24   $ as mn1
@@ -21,6 +18,7 @@ XRs2 outm sns gnd rppd w=0.5u l=77u b=0                  $ as xrs1
 XRs3 sns gnd gnd rppd w=0.5u l=269u b=0                  $ 140k: sense = 0.875 x output cm, splits the headroom: ma2 0.17 v vsd at ff 85 c 1.14 v, mt 0.17 v at ss -40 c (0.75 left ma2 0.10 v, 30 db)
 XRr1 vdd ref gnd rppd w=0.5u l=89.7u b=0                 $ 47k, reference 0.43 vdd: 0.875 x vdd/2, less the amplifier's 10 mv systematic offset (drains 0.33 v against 0.62 v)
 XRr2 ref gnd gnd rppd w=0.5u l=67.4u b=0                 $ 35k, as xrr1; same w and sheet as the sense divider so the ratio tracks
+* cmfb on the pmos gates: dominant pole at its output, through rbp into the coupling caps (70 deg, 8 mhz)
 Mt tail vbp vdd vdd sg13_lv_pmos w=7.5u l=1u ng=1        $ half of the 15u diode in bias: 10 ua tail
 Ma1 da sns tail tail sg13_lv_pmos w=20u l=1u ng=2        $ 5 ua at id/w 0.25 (pmos_tt.csv l=1u): gm/id 18, vsg 0.4, sense input
 Ma2 vcmfb ref tail tail sg13_lv_pmos w=20u l=1u ng=2     $ as ma1, reference input; output rises with the sensed cm

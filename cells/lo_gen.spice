@@ -1,9 +1,5 @@
-* lo_gen: divide-by-2 of the 2 x lo clock into four non-overlapping 25% lo phases.
-* ports: vdd gnd ckp ckm (complementary 2 x lo clock, rail to rail) lo0 lo1 lo2 lo3 (25% phases,
-*        lo1 lags lo0 by a quarter lo period) driving the mixer gates (about 0.47 pf a phase).
-* current-mode master-slave divider; phase k = clock half & a divider node steady around it, so both
-* lo edges come from one clock edge pair (two stages: nand2 pre-drivers, final inverter). no reset.
-* budget: 7 mw at a 2.4 ghz clock (6.2 mw tt), 4 ghz at every corner; ckp/ckm each load about 0.2 pf (1 mw).
+* lo_gen: divide-by-2 of the 2 x lo clock into four non-overlapping 25% phases, no reset
+
 .subckt lo_gen vdd gnd ckp ckm lo0 lo1 lo2 lo3
 * master latch (tracks while ckp is high), d = slave output crossed: divide by 2
 Mmc1 ms1 ckp gnd gnd sg13_lv_nmos w=14u l=0.13u   $ clock switch = tail: the rail-to-rail clock steers all of the current, so no bias net; current = vdd / rl

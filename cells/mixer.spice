@@ -1,8 +1,5 @@
-* mixer: four-phase 25% double-balanced passive mixer, NMOS switches, current mode.
-* ports: inp inm (LNTA outputs, dc about vdd/2) lo0 lo1 lo2 lo3 (25% gates, rail to rail)
-*        bip bim bqp bqm (TIA virtual grounds, dc 0.35 V) gnd
-* lo0: inp->bip, inm->bim; lo2: inp->bim, inm->bip; lo1: inp->bqp, inm->bqm; lo3: inp->bqm, inm->bqp.
-* budget: 0 mW static; switch on-resistance at most 20 ohm at ss, 1.14 V, vgs = vdd - 0.35 V.
+* mixer: four-phase 25% passive mixer, nmos switches
+
 .subckt mixer inp inm lo0 lo1 lo2 lo3 bip bim bqp bqm gnd
 XCcp inp sp cap_cmim w=73u l=73u   $ 8 pf: 16 ohm at 1.2 ghz, small beside the lnta's kilohm output; blocks vdd/2 from the 0.35 v switches
 XCcm inm sm cap_cmim w=73u l=73u   $ 8 pf, as above

@@ -1,8 +1,5 @@
-* tia: baseband transimpedance amplifier, one per quadrature branch of the mixer
-* fully differential two-stage Miller OTA (pmos input pair, nmos common-source second stage),
-* cmfb to vcm on the first-stage loads, r_f 1.2 kohm || c_f 6.6 pf (20 mhz) from each output to the opposite input
-* ports: vdd gnd inp inm outp outm vcm ibias (20 ua flows into ibias; vcm is a gate, no dc current)
-* budget 2 ma from vdd at typical; input and output common mode 0.35 v; +-0.25 v per output side
+* tia: fully differential two-stage miller ota with cmfb, r_f || c_f pole at 20 mhz
+
 .subckt tia vdd gnd inp inm outp outm vcm ibias
 * bias: ibias into an nmos diode, one mirror makes the pmos gate line pb
 M0 ibias ibias gnd gnd sg13_lv_nmos w=1u l=0.5u ng=1 $ diode, 20 ua; l 0.5u for mirror accuracy
