@@ -1,6 +1,6 @@
 # ishcan: the receiver on transistors, its drawn canceller, its trim procedure and its sign-off
 CONFIG := signoff/ishcan.toml
-BENCHES := cancel rx nf loops lo_gen tia_startup port
+BENCHES := cancel rx nf loops lo_gen tia_startup port logic flow
 CORNER ?= typical
 PYTHON ?= python3
 GDS := build/layout/canceller.gds

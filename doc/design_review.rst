@@ -138,13 +138,15 @@ stands in the design.
      - The rx transient synthesises the register for the kit's standard cells, resets it and loads
        the trimmed code through it before settling.
      - rx bench at every corner (the code read back at the canceller's pins)
-     - not built: the register
+     - register, its standard-cell netlist and a transient of it on transistors built (trim_reg_tran
+       bench); not yet in the rx transient
    * - D5
      - A logic bench around a model whose parameters come from a corner could not be corner-free.
      - medium
      - The logic bench runs at typical with its blocks listed; only the flow bench has no corner.
      - logic bench, rows logic_bench and logic_reset
-     - not built: the register and the model
+     - built around the register alone (every code to the canceller's pins, reset from an unknown
+       start); the residual through the model and the listed blocks wait for the model
    * - F1
      - In the TX-on transient the 10 MHz gain read 26.85 to 27.21 dB for one-period windows from 20
        to 40 ns, and the gain drop (0.17 dB) was of the order of that spread: the replica reached rfp

@@ -72,7 +72,8 @@ typical (tt, 1.20 V, 27 C), slow (ss, 1.14 V, 85 C), slow_cold (ss, 1.14 V, -40 
 | S11 at 1.2 GHz, trimmed codes (stretch) | at most -10 dB | -13.2 dB | -11.3 dB (fast) | transistors, canceller extracted |
 | least phase margin of every feedback loop | at least 45 deg | 66.3 deg | 61.5 deg (fast, TIA CMFB) | schematic |
 | model agreement (gain, phase) and search accuracy | 0.5 dB, 3 deg, 95% | | | not built (pending) |
-| trim-code logic bench, reset, flow and slacks | | | | not built (pending) |
+| trim-code logic: failures of the Icarus bench, outputs unknown after reset | 0, 0 | 0, 0 | | RTL; `signoff sim` of the logic and flow benches, not yet a CI run |
+| trim-code logic in the kit's stock flow: route violations; setup and hold slack, 50 MHz, 5% derate | 0; at least 0 ns | 0; slow 15.08, 0.477 ns; fast 15.62, 0.198 ns | 0.198 ns (hold, fast) | routed, extracted; `signoff sim`, not yet a CI run |
 | canceller alone: full-scale Norton current, R and C | 2.88 to 5.76 mA | 4.13, 4.23 mA | 3.76 mA (R at slow, C at fast) | extracted canceller |
 | highest divider clock (project row) | at least 4.0 GHz | 5.25 GHz | 4.25 GHz (slow, slow_cold) | schematic |
 | TIA start-up from inputs and outputs at vdd (project row) | 1 | 1 | 1 at every corner | schematic |
@@ -136,6 +137,8 @@ tone. The model target comes with the real-number model.
 | `layout/` | the canceller's gdstk script on the kit's PCells, and its picture |
 | `benches/` | the antenna port and coupling network, the front-end and receiver benches, block benches in `blocks/` |
 | `trim/` | the search, the case arithmetic, the ngspice session and the transistor target |
+| `rtl/` | `trim_reg.sv`, its Icarus bench, its Yosys netlist for the kit's standard cells and that netlist's transient |
+| `flow/` | trim_reg through the kit's stock OpenROAD flow, and OpenSTA one corner at a time |
 | `gmid/` | the gm/ID table builder and its tables |
 | `signoff/` | the sign-off configurations, the locked limits and the open items |
 | `tests/` | pytest cases (`cases/` inputs written here), planted faults (`faults/`) |
@@ -152,5 +155,5 @@ is uncertain by about 0.25 dB (design notes). The TIA start-up bench starts from
 operating point on purpose: with the start-up pull-downs fighting the holds no DC method converges,
 and that point is the held state the bench means. CI takes about 73 minutes on 8 cores against its
 30-minute aim, because the rx bench's two 260 ns transients on the extracted canceller took 46 to 52
-minutes a corner in that run (listed in `signoff/pending`). The real-number model and the trim-code register
-are not built yet (see `signoff/pending`).
+minutes a corner in that run (listed in `signoff/pending`). The real-number model is not built yet, and the rx
+transient does not yet load its code through the trim-code register (see `signoff/pending`).

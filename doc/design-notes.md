@@ -286,3 +286,22 @@ not a test of the stuck state.
   the TX-off one). Left as it is: the bench keeps 1e-3, because 1e-4 takes three times as long and the
   rx bench already sets CI's wall time; the drop it prints is uncertain by about 0.25 dB, against a
   limit of 1 dB.
+
+## Logic (trim_reg)
+
+- **Detailed routing took 273 s for 12 flops and ended clean only at its 27th iteration** (flow,
+  scratch run of the kit's stock flow). One Metal3 spacing violation between clk and VDD, 1 um
+  inside the die's east edge, stood from the first iteration on; with the platform's own tracks
+  instead of the cells' grid the same kind of violation stood (VDD against code[7], Metal3, east
+  edge). Cause: a pin on the left or right edge is on Metal3 and its route crosses the via stacks
+  where every Metal1 rail meets the power ring. Fix: pins on the top and bottom edges only
+  (`PLACE_PINS_ARGS`); the route is clean after three iterations and the whole flow takes 84 s
+  (scratch run), 94 s with OpenSTA in the flow bench.
+- **Yosys wrote the register flat, with no subcircuit line**, and took each cell's pin order from
+  the Liberty, which has no supply pins, so the instances would not have matched the kit's
+  standard-cell SPICE. Cause: `write_spice` writes the top module flat, and the order of a cell's
+  pins is its module's. Fix: the script reads blackboxes in the order of the kit's `.subckt` lines,
+  adds VDD and VSS to the register and connects them to every cell, and clears the top attribute
+  before `write_spice`; the function that writes the netlist checks its pin list and that it holds
+  reset flip-flops. The register then resets, loads and holds on transistors at typical
+  (trim_reg_tran: every wrong-bit count 0, clock to output 0.22 ns into 10 fF).
