@@ -1,15 +1,19 @@
 """cancel: trimmed cancellation at 1.1 GHz and its width, eight leakage cases, one ngspice session."""
 
 import math
+import os
 
 import numpy as np
 
+from curves import write_table
 from frontend import REPLICA_EMF, norton, open_front_end
 from trim.cases import emf_phase_deg, tx_for_norton
 from trim.search import trim
 
 CASES = [(fraction, phase) for fraction in (0.5, 1.0) for phase in (45, 135, 225, 315)]
 SPAN_HZ, POINTS = 50e6, 201
+SWEEP_COLUMNS = ("case", "fraction_fs", "phase_deg", "frequency_hz", "cancellation_db")
+CODE_COLUMNS = ("case", "fraction_fs", "phase_deg", "r", "c", "cancellation_db", "width15_mhz", "width20_mhz", "readings")
 
 
 def width(frequencies, cancellation, floor):
@@ -58,6 +62,7 @@ def main():
 
     worst = {"cancel": math.inf, "code0": math.inf, "width15": math.inf, "width20": math.inf, "readings": 0}
     frequencies = np.linspace(1.1e9 - SPAN_HZ, 1.1e9 + SPAN_HZ, POINTS)
+    sweeps, codes = [], []
     for number, (fraction, phase) in enumerate(CASES, 1):
         tx = tx_for_norton(fraction, phase, full_scale, leak_per_volt, emf_per_volt, REPLICA_EMF)
         current, emf = norton(session, target, (0, 0), tx=tx)
@@ -91,12 +96,19 @@ def main():
         worst["width15"] = min(worst["width15"], width15)
         worst["width20"] = min(worst["width20"], width20)
         worst["readings"] = max(worst["readings"], result.readings)
+        sweeps += [(number, fraction, phase, hz, db) for hz, db in zip(frequencies, sweep)]
+        codes.append((number, fraction, phase, code[0], code[1], cancel, width15, width20, result.readings))
 
     print(f"cancel_db = {worst['cancel']:.3f}")
     print(f"cancel_code0_db = {worst['code0']:.3f}")
     print(f"width15_mhz = {worst['width15']:.3f}")
     print(f"width20_mhz = {worst['width20']:.3f}")
     print(f"readings_max = {worst['readings']}")
+
+    # curves for the datasheet
+    folder = os.environ["SIGNOFF_DIR"]
+    write_table(os.path.join(folder, "cancel_sweeps.csv"), SWEEP_COLUMNS, sweeps)
+    write_table(os.path.join(folder, "cancel_codes.csv"), CODE_COLUMNS, codes)
 
 
 if __name__ == "__main__":
