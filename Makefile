@@ -45,5 +45,6 @@ check: test layout
 gmid:
 	$(PYTHON) gmid/build.py
 
-datasheet:
-	@echo "make $@: not built yet (see signoff/pending)"; exit 1
+# doc/datasheet.md and its plots, from the last whole sign-off run under build/signoff (make check)
+datasheet: deps
+	$(PYTHON) doc/datasheet.py

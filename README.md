@@ -107,8 +107,10 @@ kit's PCells, writes `doc/canceller_layout.png`, then signs it off as a drawn bl
 extraction and its full-scale row), `make corners` (every corner and the canceller's mismatch
 samples, the receiver's whole sign-off), `make trim CORNER=slow` (the production search on the
 transistors at one corner, printing the R and C codes, their signs and the residual), `make test`
-(the procedure's tests alone), `make gmid` (the gm/ID tables). Every target that simulates draws the
-canceller first, into `build/layout/` (the GDS is never committed).
+(the procedure's tests alone), `make gmid` (the gm/ID tables), `make datasheet` (writes
+`doc/datasheet.md` and its plots from the last whole sign-off run under `build/signoff/`, such as the
+one that `make check` leaves; it simulates nothing and stops where there is no whole run). Every target
+that simulates draws the canceller first, into `build/layout/` (the GDS is never committed).
 
 The project needs the `signoff` command, which judges the benches against the specification's rows
 (`signoff/ishcan.toml` and `signoff/canceller.toml`, which include the locked
@@ -139,7 +141,7 @@ tone. The model target comes with the real-number model.
 | `gmid/` | the gm/ID table builder and its tables |
 | `signoff/` | the sign-off configurations, the locked limits and the open items |
 | `tests/` | pytest cases (`cases/` inputs written here), planted faults (`faults/`) |
-| `doc/` | the design review with its coverage, the design notes with the crossed corners, the layout's picture |
+| `doc/` | the datasheet's generator, the design review with its coverage, the design notes with the crossed corners, the layout's picture |
 
 ## Estimates and caveats
 

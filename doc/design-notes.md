@@ -37,6 +37,12 @@ another deck is named.
   antenna resistor made noiseless (`alter rant noisy=0`) as F = 1 + added noise / (4 k 290 K 50 ohm),
   so the source's temperature never enters; the self-check scales a 50 ohm load at the corner's
   temperature to 290 K and reads 3.0103 dB at typical and slow.
+- **The NF sweep found no noise spectrum** ("ngspice has no vector inoise_spectrum", nf, typical).
+  Cause: a .noise over more than one frequency leaves the integrated noise (noise2) as the current
+  plot; a one-point .noise makes no integrated plot, so the 1.2 GHz figure never met it. Fix: the
+  sweep reads `inoise_spectrum` after `setplot noise1` and checks that its frequencies are those of the
+  .ac sweep. At 1.2 GHz the sweep then gives the printed NF and S11 exactly at both codes checked
+  (R +6 C -22: 3.872 dB, -13.18 dB; R +23 C +5: 4.295 dB, -13.41 dB; netlists of that nf run).
 
 ## Front end (balun, LNTA, bias)
 
