@@ -116,7 +116,10 @@ def test_sources_of_rows():
     assert datasheet.source(MAIN, rows["cancel_typical"]) == "transistors, canceller extracted"
     assert datasheet.source(MAIN, rows["loop_stability"]) == "schematic"
     assert datasheet.source(MAIN, rows["model_search"]) == "not built"
+    assert datasheet.source(MAIN, rows["port_nf"]) == "bench circuit"
     assert datasheet.source(CANCELLER, CANCELLER["rows"][0]) == "extracted"
+    built = dict(MAIN, benches=dict(MAIN["benches"], model={"name": "model", "command": "python3 -m model"}))
+    assert datasheet.source(built, rows["model_search"]) == "model"
 
 
 def test_printed_figures(tmp_path):
@@ -151,8 +154,8 @@ def test_datasheet_from_a_whole_run(build, tmp_path):
     line = next(line for line in text.splitlines() if "(`cancel_mismatch`)" in line)
     assert "| 27 (sample 1) |" in line and "| 5 |" in line
     assert "42.3 (85 C, 1.14 V)" in text
-    assert "`model_search`: not measured, open: the real-number model" in text
-    assert "`s11`: missed on the schematic (stretch)" in text
+    assert "`model_search` (ishcan): not measured, open: the real-number model" in text
+    assert "`s11` (ishcan): missed on the schematic (stretch)" in text
     line = next(line for line in text.splitlines() if line.startswith("| full-scale Norton current of the R-DAC"))
     assert line.endswith("| 4.13 | 5.13 | 6.13 | 7.13 |")
     for name in ("cancellation.png", "trim_codes.png", "nf_s11.png", "gain.png"):
