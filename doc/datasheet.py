@@ -177,24 +177,28 @@ def load_run(build, config):
             "values": values, "opened": opened}
 
 
-def run_name(build, config, run):
-    """The configuration, signoff's version and verdict, when the report was written, and the commit whose
-    files equal the inputs that signoff hashed."""
+def run_name(config, run):
+    """The configuration, signoff's version and verdict, when the report was written, and how the inputs
+    that signoff hashed compare with the files of the checked-out commit (signoff records no commit)."""
     report = run["report"]
     written = datetime.datetime.fromtimestamp((run["folder"] / "report.json").stat().st_mtime, datetime.timezone.utc)
     inputs = report.get("inputs", {})
     commit = git("rev-parse", "--short", "HEAD")
-    differing = [path for path, digest in sorted(inputs.items()) if blob_digest(commit, path) != digest]
     if commit is None:
-        match = "no git commit to compare its inputs with"
+        match = "no git commit to compare its hashed inputs with"
     elif not inputs:
         match = "no hashed inputs to compare with a commit"
-    elif differing:
-        match = f"inputs that differ from commit {commit} in {', '.join(differing)}"
     else:
-        match = f"its {len(inputs)} hashed inputs equal to those of commit {commit}"
+        digests = {path: blob_digest(commit, path) for path in sorted(inputs)}
+        built = [path for path, digest in digests.items() if digest is None]
+        differing = [path for path, digest in digests.items() if digest is not None and digest != inputs[path]]
+        tracked = len(inputs) - len(built)
+        match = (f"of its {tracked} hashed source files, {len(differing)} differ from commit {commit}"
+                 + (f" ({', '.join(differing)})" if differing else "")
+                 + (f"; built inputs not in git: {', '.join(built)}" if built else ""))
     return (f"`signoff run signoff/{config['name']}.toml`, signoff {report.get('version', '?')}, "
-            f"SIGNOFF {report['verdict']}, report written {written:%Y-%m-%d %H:%M} UTC, {match}")
+            f"SIGNOFF {report['verdict']}, report.json written {written:%Y-%m-%d %H:%M} UTC (signoff records no "
+            f"date or commit); {match}")
 
 
 def git(*arguments):
@@ -206,8 +210,7 @@ def git(*arguments):
 
 
 def blob_digest(commit, path):
-    if commit is None:
-        return None
+    """sha256 of a file as committed, or None where the commit does not hold it."""
     try:
         done = subprocess.run(["git", "show", f"{commit}:{path}"], cwd=ROOT, capture_output=True, check=True)
     except (OSError, subprocess.CalledProcessError):
@@ -689,7 +692,7 @@ def main(argv=None):
     try:
         configs = [configuration(path) for path in CONFIGURATIONS]
         runs = [load_run(build, config) for config in configs]
-        names = [run_name(build, config, run) for config, run in zip(configs, runs)]
+        names = [run_name(config, run) for config, run in zip(configs, runs)]
         found = curves(runs[0], configs[0]["corners"])
         gains = conversion_gain(configs[0], runs[0])
         figures = bench_figures(runs[0], configs[0]["corners"])
