@@ -5,6 +5,7 @@ import argparse
 import csv
 import datetime
 import hashlib
+import io
 import json
 import math
 import pathlib
@@ -390,6 +391,7 @@ def plots(found, gains, gain_limit, folder):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     import numpy as np
+    from PIL import Image
 
     plt.rcParams.update({"font.size": 8, "axes.grid": True, "grid.alpha": 0.3})
     corners = list(found)
@@ -397,8 +399,11 @@ def plots(found, gains, gain_limit, folder):
 
     def save(figure, name):
         figure.tight_layout()
-        figure.savefig(folder / name, dpi=90)
+        buffer = io.BytesIO()
+        figure.savefig(buffer, format="png", dpi=90)
         plt.close(figure)
+        # a 64-colour palette keeps each plot to a few tens of kB
+        Image.open(buffer).convert("RGB").quantize(colors=64).save(folder / name, optimize=True)
         written.append(name)
 
     # cancellation against frequency

@@ -167,7 +167,7 @@ def test_datasheet_from_a_whole_run(build, tmp_path):
     line = next(line for line in text.splitlines() if line.startswith("| full-scale Norton current of the R-DAC"))
     assert line.endswith("| 4.13 | 5.13 | 6.13 | 7.13 |")
     for name in ("cancellation.png", "trim_codes.png", "nf_s11.png", "gain.png"):
-        assert 5e3 < (out / name).stat().st_size < 150e3
+        assert 3e3 < (out / name).stat().st_size < 60e3
 
 
 def fails(build, tmp_path, capsys, words):
