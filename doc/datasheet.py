@@ -79,7 +79,7 @@ def source(config, row):
 
 
 def deck_cells(path, cells):
-    """The library's cells that a deck instantiates."""
+    """The library's cells that a deck instantiates; every one where it includes the top."""
     try:
         lines = path.read_text().splitlines()
     except OSError as error:
@@ -87,7 +87,9 @@ def deck_cells(path, cells):
     used = set()
     for line in lines:
         words = [word for word in line.split() if "=" not in word]
-        if words and words[0][0] in "xX":
+        if words and words[0].lower() == ".include" and words[-1].endswith("ishcan.spice"):
+            used |= {cell.lower() for cell in cells}
+        elif words and words[0][0] in "xX":
             used.add(words[-1].lower())
     return used & {cell.lower() for cell in cells}
 

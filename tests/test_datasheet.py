@@ -220,3 +220,14 @@ def test_table_with_a_row_twice_fails(build, tmp_path, capsys):
     lines = table.read_text().splitlines()
     table.write_text("\n".join(lines[:-1] + [lines[2]]) + "\n")
     fails(build, tmp_path, capsys, "not those of")
+
+
+def test_deck_cells(tmp_path):
+    deck = tmp_path / "bench.sp"
+    deck.write_text("* bench\nXCs rfin rfp cap_cmim w=48.5u l=48.5u\nxbal rfp 0 sn1 sn2 0 sp1 sp2 vdd balun\n"
+                    "x1 vdd 0 a b c d vcm ib tia\n")
+    assert datasheet.deck_cells(deck, MAIN["library"]["cells"]) == {"balun", "tia"}
+    deck.write_text("* bench\n.include ../cells/ishcan.spice\nxtop vdd 0 rfin ishcan\n")
+    assert datasheet.deck_cells(deck, MAIN["library"]["cells"]) == set(MAIN["library"]["cells"])
+    with pytest.raises(datasheet.RunError):
+        datasheet.deck_cells(tmp_path / "none.sp", MAIN["library"]["cells"])
