@@ -716,6 +716,11 @@ GHz](gain.png)
 
 ## Layout
 
+The canceller is drawn by `layout/canceller.py` on the kit's PCells (`make layout` draws it, writes
+the picture below and runs its sign-off). The decode and group drivers sit at the left, the C array
+below and the R array above, each with a ring of dummy units, and the rfp trunk runs down the middle.
+Its DRC, LVS and extraction results are in the canceller's check table above.
+
 ![The drawn canceller](canceller_layout.png)
 """
 
