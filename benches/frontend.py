@@ -70,20 +70,24 @@ def check_guesses(session, deck):
         raise SystemExit(f"first guesses on nodes that the circuit does not have: {' '.join(missing)}")
 
 
-def open_front_end(name):
-    """One ngspice session of the front end at the corner and sample that signoff gives."""
+def open_front_end(name, blocks=None, cancellers=("xcanc",)):
+    """One ngspice session of the front end at the corner and sample that signoff gives; blocks is a
+    further include beside it, whose canceller instances are named in cancellers."""
     folder = pathlib.Path(environment("SIGNOFF_DIR"))
     vdd = float(environment("SIGNOFF_VDD"))
     netlist = pathlib.Path(environment("SIGNOFF_NETLIST")).read_text()
+    includes = [f"{ROOT}/benches/frontend.inc"] + ([str(blocks)] if blocks else [])
     text = "\n".join([f"* {name} at {environment('SIGNOFF_CORNER')}",
                       f".include {environment('SIGNOFF_HEADER')}",
                       f".include {environment('SIGNOFF_NETLIST')}",
-                      f".include {ROOT}/benches/frontend.inc",
-                      *canceller_guesses(netlist, "xcanc", vdd), ".end", ""])
+                      *[f".include {path}" for path in includes],
+                      *[line for instance in cancellers for line in canceller_guesses(netlist, instance, vdd)],
+                      ".end", ""])
     deck = folder / f"{name}.sp"
     deck.write_text(text)
     session = Session(deck, folder / f"{name}.ngspice.log")
-    check_guesses(session, text + (ROOT / "benches" / "nodesets.inc").read_text())
+    check_guesses(session, text + "\n".join(pathlib.Path(path).read_text() for path in
+                                            [ROOT / "benches" / "nodesets.inc"] + includes[1:]))
     return session, SpiceTarget(session, vdd)
 
 
