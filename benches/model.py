@@ -20,6 +20,7 @@ ANTENNA_OHMS = 50.0
 FULL_SCALE_CODES = ((31, 0), (0, 31))
 ALSO_CODES = ((22, 22),)
 DRIVES = {"txp": "vbtxp", "txm": "vbtxm", "rfp": "vbrfp"}
+SWEEP_AMPS, SWEEP_STEP = 1.5e-3, 10e-6
 
 # local variation of one unit, from the IHP SG13G2 ngspice resistor and capacitor models, mismatch
 # parameters: rppd smm_rsh 1.5 %um over sqrt(L W), smm_w and smm_l 0.01 um^1.5 over sqrt(L) and
@@ -103,7 +104,7 @@ def unit_parameters(zero, lsb, omega):
     values["c_txm"] = (zero["mm"] - branches).imag / omega - values["c_tx_cross"]
     bad = [name for name, value in values.items() if not (math.isfinite(value) and value > 0) and name != "g_fixed"]
     if bad:
-        raise SystemExit(f"the canceller's block simulations give no positive {', '.join(bad)}: {values}")
+        raise ValueError(f"the canceller's block simulations give no positive {', '.join(bad)}: {values}")
     return values
 
 
@@ -119,26 +120,34 @@ def tia_parameters(session, folder):
     session.command(f"ac lin 1 {OFFSET_HZ:.9g} {OFFSET_HZ:.9g}")
     z_tia = abs(session.vector("outp")[0] - session.vector("outm")[0])
     session.command("destroy all")
-    session.command("dc itia -1.5m 1.5m 10u")
+    session.command(f"dc itia {-SWEEP_AMPS:g} {SWEEP_AMPS:g} {SWEEP_STEP:g}")
     output = session.vector("outp") - session.vector("outm")
     session.command("destroy all")
-    current = [-1.5e-3 + 10e-6 * k for k in range(len(output))]
-    middle = len(output) // 2
-    if len(output) != 301 or abs(current[middle]) > 1e-12:
-        raise SystemExit(f"the TIA's dc sweep has {len(output)} points, not 301")
+    if not (math.isfinite(z_tia) and z_tia > 0):
+        raise SystemExit(f"the TIA's transimpedance at {OFFSET_HZ:g} Hz is {z_tia}")
+    current = [-SWEEP_AMPS + SWEEP_STEP * index for index in range(len(output))]
+    return {"z_tia": z_tia, "v_range": output_range(current, output)}
+
+
+def output_range(current, output, error=0.01):
+    """The largest |output| on either side of zero within error of the straight line through the
+    origin with the slope at zero; the smaller of the two sides."""
+    if len(current) != len(output) or len(current) < 5 or len(current) % 2 == 0:
+        raise ValueError("a dc sweep needs one output a current, an odd count of five or more")
+    middle = len(current) // 2
+    if abs(current[middle]) > 1e-12 * max(abs(value) for value in current) or not all(map(math.isfinite, output)):
+        raise ValueError("a dc sweep must be finite and centred on zero current")
     slope = (output[middle + 1] - output[middle - 1]) / (current[middle + 1] - current[middle - 1])
     ranges = []
     for step in (1, -1):
-        index = middle + step
-        while 0 <= index + step < len(output) and abs(output[index + step] - slope * current[index + step]) \
-                <= 0.01 * abs(slope * current[index + step]):
+        index = middle
+        while 0 <= index + step < len(output) and \
+                abs(output[index + step] - slope * current[index + step]) <= error * abs(slope * current[index + step]):
             index += step
         if not 0 <= index + step < len(output):
-            raise SystemExit("the TIA's output stays linear over the whole dc sweep: widen it")
+            raise ValueError("the output stays within the error over the whole sweep: widen it")
         ranges.append(abs(output[index]))
-    if not (math.isfinite(z_tia) and z_tia > 0):
-        raise SystemExit(f"the TIA's transimpedance at {OFFSET_HZ:g} Hz is {z_tia}")
-    return {"z_tia": z_tia, "v_range": min(ranges)}
+    return min(ranges)
 
 
 def model_parameters(session, target):
@@ -174,8 +183,17 @@ def simulate_model(folder, testcase, extra=None):
 
 
 def errors(model, transistors):
+    """Model against transistors: dB of magnitude, degrees of phase."""
     ratio = model / transistors
+    if not (cmath.isfinite(ratio) and ratio != 0):
+        raise ValueError(f"gains {model} and {transistors} give no finite ratio")
     return 20 * math.log10(abs(ratio)), math.degrees(cmath.phase(ratio))
+
+
+def worst_errors(model, transistors, codes):
+    """The largest absolute gain and phase errors over codes, each on its own."""
+    pairs = [errors(model[code], transistors[code]) for code in codes]
+    return max(abs(gain) for gain, _ in pairs), max(abs(phase) for _, phase in pairs)
 
 
 def agreement(folder, transistors):
@@ -190,17 +208,16 @@ def agreement(folder, transistors):
             model[(int(match[1]), int(match[2]))] = complex(float(match[3]), float(match[4]))
     if set(model) != set(transistors):
         raise SystemExit(f"the model gave gains at {sorted(model)}, not at {sorted(transistors)}")
-    worst_gain, worst_phase = 0.0, 0.0
     for code, gain in transistors.items():
         gain_error, phase_error = errors(model[code], gain)
         print(f"code R {code[0]:+d} C {code[1]:+d}: transistors {abs(gain) * 1e3:.4f} mS at "
               f"{math.degrees(cmath.phase(gain)):.2f} deg, model {abs(model[code]) * 1e3:.4f} mS at "
               f"{math.degrees(cmath.phase(model[code])):.2f} deg: {gain_error:+.3f} dB, {phase_error:+.2f} deg")
-        if code in FULL_SCALE_CODES:
-            worst_gain, worst_phase = max(worst_gain, abs(gain_error)), max(worst_phase, abs(phase_error))
-        else:
-            print(f"fs22_gain_err_db = {gain_error:.4f}")
-            print(f"fs22_phase_err_deg = {phase_error:.3f}")
+    for code in ALSO_CODES:
+        gain_error, phase_error = errors(model[code], transistors[code])
+        print(f"fs22_gain_err_db = {gain_error:.4f}")
+        print(f"fs22_phase_err_deg = {phase_error:.3f}")
+    worst_gain, worst_phase = worst_errors(model, transistors, FULL_SCALE_CODES)
     print(f"fs_gain_err_db = {worst_gain:.4f}")
     print(f"fs_phase_err_deg = {worst_phase:.3f}")
 
