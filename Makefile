@@ -1,6 +1,6 @@
 # ishcan: the receiver on transistors, its drawn canceller, its trim procedure and its sign-off
 CONFIG := signoff/ishcan.toml
-BENCHES := cancel rx nf loops lo_gen tia_startup port
+BENCHES := cancel rx nf loops lo_gen tia_startup port model
 CORNER ?= typical
 PYTHON ?= python3
 GDS := build/layout/canceller.gds
@@ -22,10 +22,12 @@ typical: gds
 corners: gds
 	signoff run $(CONFIG)
 
-# the production search on the transistors at one corner
+# the production search at one corner, on the transistors or (TARGET=model) on the real-number model
+TARGET ?= transistors
+TRIM_BENCH := $(if $(filter model,$(TARGET)),trim_model,trim)
 trim: gds
-	signoff sim $(CONFIG) trim --corner $(CORNER)
-	@cat build/signoff/ishcan.sim.trim/spec/trim/$(CORNER)/command.log
+	signoff sim $(CONFIG) $(TRIM_BENCH) --corner $(CORNER)
+	@cat build/signoff/ishcan.sim.$(TRIM_BENCH)/spec/$(TRIM_BENCH)/$(CORNER)/command.log
 
 test: deps
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
