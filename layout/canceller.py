@@ -90,7 +90,11 @@ def label(cell, layer, text, x, y):
 
 def pcells(lib):
     kp = os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout"
-    env = dict(os.environ, KLAYOUT_PATH=kp)
+    # the kit's PCell library writes and deletes files of fixed names in the temporary folder, so
+    # two drawings at once (sign-off's faults, other worktrees) collide there: each gets its own
+    tmp = os.path.abspath(f"{PCELL_DIR}/tmp")
+    os.makedirs(tmp, exist_ok=True)
+    env = dict(os.environ, KLAYOUT_PATH=kp, TMPDIR=tmp)
     py = os.environ.get("PYTHON_EXE", sys.executable)
     os.makedirs(PCELL_DIR, exist_ok=True)
     cells = {}
