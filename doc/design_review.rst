@@ -51,8 +51,8 @@ stands in the design.
      - The model's rfp was an ideal current source, 2-6 dB and 14-36 degrees off at full scale.
      - high
      - rfp solved as a node with the antenna, LNTA and canceller admittances.
-     - model bench (not built yet; listed as pending)
-     - not built: the model
+     - model bench: ``fs_gain_err_db``, ``fs_phase_err_deg``, also at (+22, +22)
+     - built
    * - R6
      - The NF budget split did not close for an R-heavy code.
      - medium
@@ -79,8 +79,9 @@ stands in the design.
      - The search runs with the TX level backed off by 26 dB and reads its result and the eight
        neighbours again at full level; a target that clips raises ``ClippedReading``. The model's
        clipping comes with the model.
-     - ``tests/test_search.py`` (backoff with a clipping target); model part pending
-     - built in the procedure; the model's clipping is not built
+     - ``tests/test_search.py`` (backoff with a clipping target); ``tests/test_model.py`` and the
+       model bench (without the backoff the search clips on the model, with it it lands)
+     - built
    * - S2
      - The TIA has a second stable state with inputs and outputs at vdd when vdd comes up before
        the bias.
@@ -129,8 +130,9 @@ stands in the design.
      - high
      - txp, txm and rfp solved as three nodes with the replica's 50 ohm; the fixed capacitance its
        own term; Y_in measured without the canceller.
-     - model bench: ``fs_gain_err_db``, ``fs_phase_err_deg`` at every corner
-     - not built: the model
+     - model bench: ``fs_gain_err_db``, ``fs_phase_err_deg`` at every corner;
+       ``tests/test_model.py`` (either term left out moves the full-scale gain beyond the rows)
+     - built
    * - D4
      - The trim register never appeared in an ngspice run, so a register whose outputs synthesise
        to constants passed every analog row.

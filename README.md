@@ -71,7 +71,7 @@ typical (tt, 1.20 V, 27 C), slow (ss, 1.14 V, 85 C), slow_cold (ss, 1.14 V, -40 
 | power, typical | at most 24 mW | 20.5 mW | | transistors, canceller extracted |
 | S11 at 1.2 GHz, trimmed codes (stretch) | at most -10 dB | -13.2 dB | -11.3 dB (fast) | transistors, canceller extracted |
 | least phase margin of every feedback loop | at least 45 deg | 66.3 deg | 61.5 deg (fast, TIA CMFB) | schematic |
-| model agreement (gain, phase) and search accuracy | 0.5 dB, 3 deg, 95% | | | not built (pending) |
+| model agreement (gain, phase) and search accuracy over 200 draws | 0.5 dB, 3 deg, 95% | 0.164 dB, 1.47 deg, 100% | 0.190 dB (fast), 1.57 deg (slow), 100% at every corner | model against extracted canceller |
 | trim-code logic bench, reset, flow and slacks | | | | not built (pending) |
 | canceller alone: full-scale Norton current, R and C | 2.88 to 5.76 mA | 4.13, 4.23 mA | 3.76 mA (R at slow, C at fast) | extracted canceller |
 | highest divider clock (project row) | at least 4.0 GHz | 5.25 GHz | 4.25 GHz (slow, slow_cold) | schematic |
@@ -87,7 +87,10 @@ at typical, 89.0 deg apart, so -10 dBm of leakage is 0.75 of full scale (0.79 to
 corners). A search takes at most 46 readings; NF with codes zero is 2.70 dB at typical and 3.31 dB
 at slow; power is 17.2 to 23.8 mW at the other corners. The planted faults are caught: the TIA's
 start-up path disabled (start-up row) and one canceller unit drawn on its neighbour group's enable
-lines (LVS). One trim reading costs 0.62 to 0.70 s on the extracted canceller at typical (25 readings
+lines (LVS). The model's row and its planted fault were run apart from that CI run, with `signoff sim` of the
+model bench at each corner on commit MODEL_COMMIT: the C-DAC's MSB units drawn 3.47 um wide instead of
+4.47 um put the model 1.07 dB off at typical and 1.02 dB off at slow (model_gain_error), against
+0.16 and 0.15 dB without the fault. One trim reading costs 0.62 to 0.70 s on the extracted canceller at typical (25 readings
 timed in one session on the netlists of a `signoff sim` run of commit 800ff8b), against 0.32 s on the
 schematic.
 
@@ -106,7 +109,8 @@ On a fresh machine of this kind (Debian with ngspice 45, the IHP kit under `$PDK
 kit's PCells, writes `doc/canceller_layout.png`, then signs it off as a drawn block: DRC, LVS, C-only
 extraction and its full-scale row), `make corners` (every corner and the canceller's mismatch
 samples, the receiver's whole sign-off), `make trim CORNER=slow` (the production search on the
-transistors at one corner, printing the R and C codes, their signs and the residual), `make test`
+transistors at one corner, printing the R and C codes, their signs and the residual; with
+`TARGET=model`, on the real-number model), `make test`
 (the procedure's tests alone), `make gmid` (the gm/ID tables). Every target that simulates draws the
 canceller first, into `build/layout/` (the GDS is never committed).
 
@@ -126,7 +130,48 @@ residuals do not clip the baseband, and reads its result again at full level. A 
 finite positive number; anything else, or a clipped reading, raises. `trim/spice_target.py` is the
 transistor target: one ngspice session of the canceller, balun, LNTA and the antenna port, codes
 changed with `alter` and read as one .ac point at 1.1 GHz, standing in for the LO tuned near the TX
-tone. The model target comes with the real-number model.
+tone. `trim/model_target.py` is the model target, `ModelTarget`: the same two calls on the
+real-number model in Icarus, driven through cocotb, where a reading beyond the TIA's output range
+raises `ClippedReading`. `make trim CORNER=slow TARGET=model` runs the search on the model at that
+corner and prints what `make trim` prints for the transistors.
+
+## Real-number model
+
+`model/` holds the receiver up to the baseband reading as real-number SystemVerilog, one module a
+block, every signal the complex phasor of the 1.1 GHz TX tone. `canceller` holds the 31 R and 31 C
+units, each with a TX+ and a TX- branch: from its replica node through its element (rppd, or MIM)
+to an inner node with its own capacitance, then through a switch to rfp or to ground as the code
+steers it. The fixed admittance that the canceller puts on rfp at every code, and the replica
+lines' capacitance, are terms of their own. `front_end` solves txp, txm and rfp as three nodes:
+the replica's two EMFs behind 50 ohm each, and at rfp the antenna branch (50 ohm and cs, its EMF
+the leakage) and the balun and LNTA input admittance. The LNTA's output current is g_m times
+v(rfp). `baseband` turns that current into the I-path amplitude with the LO tuned 1 MHz off the
+TX tone (the ideal 25% mixer's sqrt(2)/pi, the TIA's transimpedance at 1 MHz) and flags a clip
+beyond the TIA's output range. The top, `ishcan_model`, takes the code as the canceller's pins,
+`code[11:0]` = r_s, r_b4..r_b0, c_s, c_b4..c_b0, and holds the exhaustive search of all 63 x 63
+codes, one call a draw. A seed draws every unit's relative error from the kit's mismatch figures
+(0.42% for the 1 x 18 um rppd unit, 0.22% for the 4.47 um MIM unit).
+
+The model bench (`benches/model.py`) takes the parameters at the corner and sample that signoff
+gives, from block simulations in one ngspice session, and writes them to its own run folder:
+
+| parameter | from |
+|---|---|
+| R unit, C unit, switch, inner-node capacitances | the extracted canceller alone at codes (+1, 0) and (0, +1) against code zero, its three ports held by sources |
+| fixed admittance on rfp, replica-line capacitances | the same canceller at code zero |
+| balun and LNTA input admittance, g_m | balun, LNTA and bias without the canceller, rfp driven |
+| cs | the antenna branch of the deck alone |
+| TIA transimpedance and output range | one TIA as in its block bench: .ac at 1 MHz, and .dc to where the output leaves the straight line by 1% |
+
+Its rows compare the full-scale complex gain, replica EMF to the LNTA's output current, with one
+.ac point of the front end on transistors at (+31, 0) and (0, +31), and run the production search
+on `ModelTarget` against the exhaustive optimum on 200 seeded draws (leakage 0.5 to 1 of full scale
+at any phase). Neither compares anything that the parameters were fitted to. One run takes ten .ac
+points in one ngspice session (seven for the blocks, three for the comparison), one .ac and one .dc
+sweep of the TIA, and 65 to 90 s of wall time on one core, 35 to 55 s of it in Icarus. The bench also shows review
+case S1 on the model: at the largest leakage the search without the TX backoff clips at its first
+reading (about 6 V against a range of 0.6 V), and with the backoff it lands on the exhaustive
+optimum.
 
 ## Files
 
@@ -135,7 +180,8 @@ tone. The model target comes with the real-number model.
 | `cells/` | one block a file (`canceller`, `balun`, `lnta`, `mixer`, `lo_gen`, `tia`, `bias`), and the top `ishcan.spice` |
 | `layout/` | the canceller's gdstk script on the kit's PCells, and its picture |
 | `benches/` | the antenna port and coupling network, the front-end and receiver benches, block benches in `blocks/` |
-| `trim/` | the search, the case arithmetic, the ngspice session and the transistor target |
+| `trim/` | the search, the case arithmetic, the ngspice session, the transistor and model targets |
+| `model/` | the real-number model (SystemVerilog, one module a block) and the model bench's cocotb tests |
 | `gmid/` | the gm/ID table builder and its tables |
 | `signoff/` | the sign-off configurations, the locked limits and the open items |
 | `tests/` | pytest cases (`cases/` inputs written here), planted faults (`faults/`) |
@@ -152,5 +198,7 @@ is uncertain by about 0.25 dB (design notes). The TIA start-up bench starts from
 operating point on purpose: with the start-up pull-downs fighting the holds no DC method converges,
 and that point is the held state the bench means. CI takes about 73 minutes on 8 cores against its
 30-minute aim, because the rx bench's two 260 ns transients on the extracted canceller took 46 to 52
-minutes a corner in that run (listed in `signoff/pending`). The real-number model and the trim-code register
-are not built yet (see `signoff/pending`).
+minutes a corner in that run (listed in `signoff/pending`). The model's baseband takes the ideal
+25% mixer's conversion and the TIA's static output range: it is meant for the trim's readings and
+their clip, not for the receiver's gain, which the rx bench measures on transistors. The
+trim-code register is not built yet (see `signoff/pending`).

@@ -286,3 +286,25 @@ not a test of the stuck state.
   the TX-off one). Left as it is: the bench keeps 1e-3, because 1e-4 takes three times as long and the
   rx bench already sets CI's wall time; the drop it prints is uncertain by about 0.25 dB, against a
   limit of 1 dB.
+
+## Real-number model
+
+- **The exhaustive search took 0.29 ms a code** in Icarus, so 200 draws of 63 x 63 codes would have
+  taken about 4 minutes (scratch bench of the model). Cause: Icarus spends about 14 us on each call
+  of a function, and the first cut evaluated every code through complex-number functions and a loop
+  over the groups. Fix: the per-code path in `model/canceller.sv` and `model/front_end.sv` is written
+  out in real arithmetic, and the canceller tabulates its steered sums for every magnitude once a
+  draw; a code now costs about 0.04 ms and 200 searches about 33 s (model, typical).
+- **The model's phase was 1.1 deg further off at full scale than the terms warranted** (-2.3 against
+  -1.2 deg at (+31, 0), scratch solve of the typical block admittances). Cause: the replica lines'
+  capacitance was taken from code zero's txp admittance, which already holds the txp-to-txm
+  capacitance, and that capacitance was then added again. Fix: `benches/model.py` subtracts it
+  before it takes `c_txp` and `c_txm`.
+- **cocotb found no test module** ("No module named ...") when the bench ran the model. Cause:
+  cocotb's runner gives the simulator's Python the module path of the process that calls it, not
+  PYTHONPATH. Fix: `run_model` in `trim/model_target.py` puts the project's folders on that path.
+- **The canceller's drawing failed at a kit PCell** (FileNotFoundError on
+  `/tmp/bondpad_code_pre.py`, make gds). Cause: the kit's PCell library writes and deletes
+  preprocessed modules of fixed names in the shared temporary folder, and another drawing was
+  running at the same time. Fix: `layout/canceller.py` gives its PCell processes a temporary folder
+  of their own under `build/layout/`.
