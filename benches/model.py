@@ -4,7 +4,6 @@ transistors, and the production search on it over seeded draws (or, with --trim,
 import argparse
 import cmath
 import math
-import os
 import pathlib
 import re
 import time
@@ -44,7 +43,6 @@ def ac_point(session, drive=None):
     point["y_in"] = -session.vector("i(vyrfp)")[0]
     point["g_m"] = (session.vector("yloadp")[0] - session.vector("yloadm")[0]) / 50
     point["y_antenna"] = -session.vector("i(vyant)")[0]
-    point["x"] = (session.vector("loadp")[0] - session.vector("loadm")[0]) / 50
     session.command("destroy all")
     return point
 
@@ -176,9 +174,9 @@ def transistor_gains(target, codes):
 def simulate_model(folder, testcase, extra=None):
     """Run one test of model/bench.py in Icarus on the parameter file; its lines."""
     results = folder / f"{testcase}.txt"
-    environment_lines = {"MODEL_PARAMETERS": str(folder / "model_parameters.txt"), "MODEL_RESULTS": str(results),
-                         **(extra or {})}
-    run_model("bench", testcase, folder / "model_build", environment_lines)
+    settings = {"MODEL_PARAMETERS": str(folder / "model_parameters.txt"), "MODEL_RESULTS": str(results),
+                **(extra or {})}
+    run_model("bench", testcase, folder / "model_build", settings)
     return results.read_text().splitlines()
 
 
