@@ -87,10 +87,11 @@ at typical, 89.0 deg apart, so -10 dBm of leakage is 0.75 of full scale (0.79 to
 corners). A search takes at most 46 readings; NF with codes zero is 2.70 dB at typical and 3.31 dB
 at slow; power is 17.2 to 23.8 mW at the other corners. The planted faults are caught: the TIA's
 start-up path disabled (start-up row) and one canceller unit drawn on its neighbour group's enable
-lines (LVS). The model's row and its planted fault were run apart from that CI run, with `signoff sim` of the
-model bench at each corner on commit MODEL_COMMIT: the C-DAC's MSB units drawn 3.47 um wide instead of
-4.47 um put the model 1.07 dB off at typical and 1.02 dB off at slow (model_gain_error), against
-0.16 and 0.15 dB without the fault. One trim reading costs 0.62 to 0.70 s on the extracted canceller at typical (25 readings
+lines (LVS). The model's rows were run apart from that CI run, with `signoff sim` of the model bench at each
+corner (commit 9538ea8 at typical and slow, 9c771a5 at slow_cold and fast, 76 to 90 s of wall time
+each). Its planted fault was run the same way on a copy of commit 213a20c with the patch applied:
+the C-DAC's MSB units drawn 3.47 um wide instead of 4.47 um put the model 1.07 dB off at typical
+and 1.02 dB off at slow (model_gain_error), against 0.16 and 0.15 dB without the fault. One trim reading costs 0.62 to 0.70 s on the extracted canceller at typical (25 readings
 timed in one session on the netlists of a `signoff sim` run of commit 800ff8b), against 0.32 s on the
 schematic.
 
