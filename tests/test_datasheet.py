@@ -121,11 +121,11 @@ def test_sources_of_rows():
     rows = {row["name"]: row for row in MAIN["rows"]}
     assert datasheet.source(MAIN, rows["cancel_typical"]) == "transistors, canceller extracted"
     assert datasheet.source(MAIN, rows["loop_stability"]) == "schematic"
-    assert datasheet.source(MAIN, rows["model_search"]) == "not built"
+    assert datasheet.source(MAIN, rows["model_search"]) == "model"
     assert datasheet.source(MAIN, rows["port_nf"]) == "bench circuit"
     assert datasheet.source(CANCELLER, CANCELLER["rows"][0]) == "extracted"
-    built = dict(MAIN, benches=dict(MAIN["benches"], model={"name": "model", "command": "python3 -m model"}))
-    assert datasheet.source(built, rows["model_search"]) == "model"
+    unbuilt = dict(MAIN, benches={name: bench for name, bench in MAIN["benches"].items() if name != "model"})
+    assert datasheet.source(unbuilt, rows["model_search"]) == "not built"
 
 
 def test_printed_figures(tmp_path):
