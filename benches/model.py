@@ -255,6 +255,25 @@ def trim_on_model(folder, phase):
     print(f"residual_ua = {residual * 1e6:.4f}")
 
 
+def block_parameters(name, gain_codes=()):
+    """The model's parameters from one session of its blocks at signoff's corner, written to
+    model_parameters.txt in the run folder; with gain_codes, the transistors' gains there as well."""
+    folder = pathlib.Path(environment("SIGNOFF_DIR"))
+    session, target = open_front_end(name, blocks=ROOT / "benches" / "model_blocks.inc",
+                                     cancellers=("xcanc", "xblk"))
+    parameters = model_parameters(session, target)
+    transistors = transistor_gains(target, gain_codes) if gain_codes else {}
+
+    # the TIA last: sourcing its deck makes it the session's circuit
+    parameters.update(tia_parameters(session, folder))
+    path = folder / "model_parameters.txt"
+    write_parameters(path, parameters)
+    read_parameters(path)
+    for parameter, value in parameters.items():
+        print(f"parameter {parameter} {value:.6g}")
+    return path, transistors
+
+
 def main():
     parser = argparse.ArgumentParser(prog="python3 benches/model.py")
     parser.add_argument("--trim", action="store_true", help="one search on the model, -10 dBm of leakage")
@@ -262,19 +281,7 @@ def main():
     arguments = parser.parse_args()
 
     folder = pathlib.Path(environment("SIGNOFF_DIR"))
-    session, target = open_front_end("model", blocks=ROOT / "benches" / "model_blocks.inc",
-                                     cancellers=("xcanc", "xblk"))
-    parameters = model_parameters(session, target)
-    transistors = {} if arguments.trim else transistor_gains(target, FULL_SCALE_CODES + ALSO_CODES)
-
-    # the TIA last: sourcing its deck makes it the session's circuit
-    parameters.update(tia_parameters(session, folder))
-    path = folder / "model_parameters.txt"
-    write_parameters(path, parameters)
-    read_parameters(path)
-    for name, value in parameters.items():
-        print(f"parameter {name} {value:.6g}")
-
+    _, transistors = block_parameters("model", () if arguments.trim else FULL_SCALE_CODES + ALSO_CODES)
     if arguments.trim:
         trim_on_model(folder, arguments.phase)
     else:
