@@ -147,8 +147,10 @@ stands in the design.
      - medium
      - The logic bench runs at typical with its blocks listed; only the flow bench has no corner.
      - logic bench, rows logic_bench and logic_reset
-     - built around the register alone (every code to the canceller's pins, reset from an unknown
-       start); the residual through the model and the listed blocks wait for the model
+     - built: the logic bench lists the model's blocks, makes the model's parameters at typical in its
+       own run, and loads 183 seeded codes through the register into the model against a second
+       model driven straight (370 exact comparisons, with the reset ones); the sign-reset fault
+       fails it with 4 failures, all at the pins, as r_s at magnitude zero steers no unit
    * - F1
      - In the TX-on transient the 10 MHz gain read 26.85 to 27.21 dB for one-period windows from 20
        to 40 ns, and the gain drop (0.17 dB) was of the order of that spread: the replica reached rfp

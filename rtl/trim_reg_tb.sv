@@ -8,7 +8,7 @@ module trim_reg_tb;
   logic rst_n, load;
   logic [11:0] code_in, code;
   integer failures = 0, reset_unknowns = 0, checks = 0, seed = 1;
-  integer model_checks = 0, model_mismatches = 0, code_seed = 5;
+  integer model_checks = 0, model_mismatches = 0, model_clips = 0, code_seed = 5;
 
   trim_reg dut (.clk, .rst_n, .load, .code_in, .code);
 
@@ -74,6 +74,7 @@ module trim_reg_tb;
   task automatic expect_model(input string when);
     checks++;
     model_checks++;
+    if (clip_d === 1'b1) model_clips++;
     if (reading_d != reading_d || reading_d <= 0.0)
       fail($sformatf("%s: the reference residual at %h is %g, not a positive number", when, direct_code, reading_d));
     else if (reading_t != reading_d || x_re_t != x_re_d || x_im_t != x_im_d || clip_t !== clip_d
@@ -200,6 +201,7 @@ module trim_reg_tb;
     load = 1'b0;
 
     $display("checks = %0d", checks);
+    $display("model: %0d of %0d references beyond the TIA's range", model_clips, model_checks);
     $display("model_checks = %0d", model_checks);
     $display("model_mismatches = %0d", model_mismatches);
     $display("reset_unknowns = %0d", reset_unknowns);

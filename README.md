@@ -72,7 +72,7 @@ typical (tt, 1.20 V, 27 C), slow (ss, 1.14 V, 85 C), slow_cold (ss, 1.14 V, -40 
 | S11 at 1.2 GHz, trimmed codes (stretch) | at most -10 dB | -13.2 dB | -11.3 dB (fast) | transistors, canceller extracted |
 | least phase margin of every feedback loop | at least 45 deg | 66.3 deg | 61.5 deg (fast, TIA CMFB) | schematic |
 | model agreement (gain, phase) and search accuracy over 200 draws | 0.5 dB, 3 deg, 95% | 0.164 dB, 1.47 deg, 100% | 0.190 dB (fast), 1.57 deg (slow), 100% at every corner | model against extracted canceller |
-| trim-code logic: failures of the Icarus bench, outputs unknown after reset | 0, 0 | 0, 0 | | RTL; `signoff sim` of the logic and flow benches, not yet a CI run |
+| trim-code logic: failures of the Icarus bench around the model, outputs unknown after reset | 0, 0 | 0, 0 | | RTL and the model, its parameters from block simulations at typical; `signoff sim`, not yet a CI run |
 | trim-code logic in the kit's stock flow: route violations; setup and hold slack, 50 MHz, 5% derate | 0; at least 0 ns | 0; slow 15.08, 0.477 ns; fast 15.62, 0.198 ns | 0.198 ns (hold, fast) | routed, extracted; `signoff sim`, not yet a CI run |
 | canceller alone: full-scale Norton current, R and C | 2.88 to 5.76 mA | 4.13, 4.23 mA | 3.76 mA (R at slow, C at fast) | extracted canceller |
 | highest divider clock (project row) | at least 4.0 GHz | 5.25 GHz | 4.25 GHz (slow, slow_cold) | schematic |

@@ -311,6 +311,11 @@ not a test of the stuck state.
   before `write_spice`; the function that writes the netlist checks its pin list and that it holds
   reset flip-flops. The register then resets, loads and holds on transistors at typical
   (trim_reg_tran: every wrong-bit count 0, clock to output 0.22 ns into 10 fF).
+- **Every residual that the logic bench compared through the model was clipped** (first cut, logic
+  at typical: 2.9 to 6.5 V at the baseband against the TIA's 0.61 V range). Cause: the bench drove
+  the model at full TX level, which the search never reads at. The comparison still held, but on
+  readings that mean nothing. Fix: the bench runs at the search's own 26 dB backoff; the printed
+  residuals are 0.066 to 0.33 V and none of the 370 references clips (logic, typical).
 
 ## Real-number model
 
