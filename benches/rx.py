@@ -11,6 +11,7 @@ from concurrent.futures import ProcessPoolExecutor
 import numpy as np
 
 from frontend import ROOT, canceller_guesses, check_guesses, environment, open_front_end, reflection, trim_at_phases
+from rtl.netlist import write_trim_reg
 from trim.ngspice import Session
 from trim.spice_target import pins
 
@@ -22,6 +23,7 @@ SETTLE, STEP = 60e-9, 10e-12  # 10 ns time constant of the baseband after the cl
 PERIODS = 2  # whole 10 MHz periods after the settling time, 120 LO cycles each
 STOP = SETTLE + PERIODS / BASEBAND_HZ
 SETTLE_LIMIT_DB = 0.05  # largest period-to-period difference of a gain that the drop may rest on
+CODE_PINS = ["r_s", "r_b4", "r_b3", "r_b2", "r_b1", "r_b0", "c_s", "c_b4", "c_b3", "c_b2", "c_b1", "c_b0"]
 
 
 # the LNTA outputs' names inside the top; iref is a port of the top, fed by the deck
@@ -47,18 +49,19 @@ def top_level_guesses(vdd):
     return "\n".join(lines)
 
 
-def transient_deck(code, tx, replica):
-    """The whole receiver, its antenna port, replica, clock and codes; tones by .param."""
+def transient_deck(code, tx, replica, register, register_nodesets=()):
+    """The whole receiver, its antenna port, replica, clock, and trim_reg loading the code; tones by .param."""
     vdd = float(environment("SIGNOFF_VDD"))
     levels = pins(code, vdd)
     names = {"vrs": "r_s", "vcs": "c_s", **{f"v{axis}b{bit}": f"{axis}_b{bit}" for axis in "rc" for bit in range(5)}}
-    codes = "\n".join(f"{source} {names[source]} 0 dc {volts:g}" for source, volts in levels.items())
+    codes = "\n".join(f"{source} {names[source]}_in 0 dc {volts:g}" for source, volts in levels.items())
     period = 1 / CLOCK_HZ
     return f"""* rx transient at {environment('SIGNOFF_CORNER')}
 .include {environment('SIGNOFF_HEADER')}
 .include {environment('SIGNOFF_NETLIST')}
 .include {ROOT}/cells/ishcan.spice
 .include {ROOT}/benches/antenna.inc
+{chr(10).join(register)}
 .param des_amp={DESIRED_EMF:.9g} tx_amp={abs(tx):.9g} tx_deg={math.degrees(np.angle(tx)):.9g} rep_amp={0.89 if replica else 0}
 vsup vdd 0 {vdd}
 iref vdd iref 20u
@@ -66,8 +69,16 @@ vckp ckp0 0 pulse(0 {vdd} {CLOCK_START:.6g} 20p 20p {period / 2 - 20e-12:.6g} {p
 vckm ckm0 0 pulse({vdd} 0 {CLOCK_START:.6g} 20p 20p {period / 2 - 20e-12:.6g} {period:.6g})
 rckp ckp0 ckp 50 noisy=0
 rckm ckm0 ckm 50 noisy=0
+
+* trim_reg held in reset (codes zero) through the operating point, released at 1 ns, loads at 2 ns
 {codes}
-xdut vdd 0 rfin txp txm ckp ckm iref r_s r_b4 r_b3 r_b2 r_b1 r_b0 c_s c_b4 c_b3 c_b2 c_b1 c_b0 bbi_p bbi_m bbq_p bbq_m ishcan
+vtrst trst_n 0 pwl(0 0 1n 0 1.1n {vdd})
+vtclk tclk 0 pwl(0 0 2n 0 2.1n {vdd})
+vtload tload 0 {vdd}
+xtrim tclk trst_n tload {" ".join(f"{pin}_in" for pin in CODE_PINS)}
++ {" ".join(CODE_PINS)} vdd 0 trim_reg
+
+xdut vdd 0 rfin txp txm ckp ckm iref {" ".join(CODE_PINS)} bbi_p bbi_m bbq_p bbq_m ishcan
 cbip bbi_p 0 1p
 cbim bbi_m 0 1p
 cbqp bbq_p 0 1p
@@ -77,11 +88,57 @@ cbqm bbq_m 0 1p
 * every phase off and the coupling capacitors 0.1 V off their charge, for 25 ns of common-mode settling)
 .nodeset v(xdut.xlo.mq)=0 v(xdut.xlo.mqb)={vdd}
 {top_level_guesses(vdd)}
+{chr(10).join(register_nodesets)}
 * ngspice's default tolerance for the transients alone, for time: 1e-4 took 3.0 times as long and read
-* the TX-on gain 0.25 dB lower (27.11 against 27.37 dB; design notes, transient start states)
-.option reltol=1e-3
+* the TX-on gain 0.25 dB lower (27.11 against 27.37 dB; design notes, transient start states). KLU
+* takes the same timepoints as the default solver in three quarters of the time (design notes).
+.option reltol=1e-3 klu
 .end
 """
+
+
+def register_guesses(session, register, code, vdd, folder):
+    """.nodeset lines for every node of trim_reg held in reset, from an operating point of the register
+    alone in session (then removed). Its flip-flops in reset leave nodes between two off devices, where
+    the whole receiver's operating point otherwise fell back to source stepping (two minutes an op)."""
+    path = os.path.join(folder, "trim_reg_op.sp")
+    inputs = " ".join(f"{pin}_in" for pin in CODE_PINS)
+    levels = pins(code, vdd)
+    sources = ["vrs", "vrb4", "vrb3", "vrb2", "vrb1", "vrb0", "vcs", "vcb4", "vcb3", "vcb2", "vcb1", "vcb0"]
+    with open(path, "w") as handle:
+        handle.write("\n".join([
+            "* trim_reg held in reset", f".include {environment('SIGNOFF_HEADER')}", *register,
+            f"vsup vdd 0 {vdd}", "vtrst trst_n 0 0", "vtclk tclk 0 0", f"vtload tload 0 {vdd}",
+            *(f"{source} {pin}_in 0 {levels[source]:g}" for source, pin in zip(sources, CODE_PINS)),
+            f"xtrim tclk trst_n tload {inputs} {' '.join(CODE_PINS)} vdd 0 trim_reg",
+            *(f"c{pin} {pin} 0 10f" for pin in CODE_PINS), ".end", ""]))
+    session.command(f"source {path}")
+    session.command("op")
+    nodes = [name for line in session.command("display") for name in re.findall(r"^\s*(xtrim\.\S+|[rc]_[sb]\d?)\s*:", line)]
+    solved = {node: float(session.vector(node)[0]) for node in nodes}
+    session.command("destroy all")
+    session.command("remcirc")
+    if not any(node.startswith("xtrim.") for node in solved) or any(abs(solved.get(pin, vdd)) > 0.1 * vdd for pin in CODE_PINS):
+        raise SystemExit("trim_reg's operating point in reset is not all zero at its outputs")
+    pairs = [f"v({node})={level:.4f}" for node, level in sorted(solved.items())]
+    return [f".nodeset {' '.join(pairs[start:start + 16])}" for start in range(0, len(pairs), 16)]
+
+
+def code_at_pins(levels, vdd):
+    """The signed code (R, C) that logic levels at the canceller's pins, in CODE_PINS order, stand for;
+    a level within 20% of vdd of the midpoint raises."""
+    if len(levels) != len(CODE_PINS):
+        raise ValueError(f"{len(levels)} pin levels, not {len(CODE_PINS)}")
+    bits = []
+    for pin, level in zip(CODE_PINS, levels):
+        if not math.isfinite(level) or abs(level - vdd / 2) < 0.3 * vdd:
+            raise ValueError(f"{pin} sits at {level:.3f} V, not a logic level")
+        bits.append(level > vdd / 2)
+    code = []
+    for sign, magnitude in ((bits[0], bits[1:6]), (bits[6], bits[7:12])):
+        value = sum(16 >> index for index, bit in enumerate(magnitude) if bit)
+        code.append(-value if sign else value)
+    return tuple(code)
 
 
 def window(time, signal, start, stop):
@@ -128,16 +185,16 @@ def trusted_drop(off, on, limit=SETTLE_LIMIT_DB):
     return abs(off["gain_i"] - on["gain_i"]) if settle <= limit else None
 
 
-def run_transient(name, code, tx, replica):
+def run_transient(name, code, tx, replica, register, register_nodesets):
     """One transient in an ngspice session of its own."""
     folder = environment("SIGNOFF_DIR")
     path = os.path.join(folder, f"{name}.sp")
-    deck = transient_deck(code, tx, replica)
+    deck = transient_deck(code, tx, replica, register, register_nodesets)
     with open(path, "w") as handle:
         handle.write(deck)
     session = Session(path, os.path.join(folder, f"{name}.ngspice.log"))
     check_guesses(session, deck)
-    session.command("save bbi_p bbi_m bbq_p bbq_m xdut.rfp i(vsup)")
+    session.command(f"save bbi_p bbi_m bbq_p bbq_m xdut.rfp i(vsup) {' '.join(CODE_PINS)}")
     session.command(f"tran {STEP:g} {STOP:g} 0 {2 * STEP:g}")
     time = session.vector("time")
     baseband_i = session.vector("bbi_p") - session.vector("bbi_m")
@@ -153,6 +210,8 @@ def run_transient(name, code, tx, replica):
         "rfp_1g1_mv": 1e3 * abs(tone(time, session.vector("xdut.rfp"), 1.1e9, SETTLE, STOP)),
         "residual_100m_mv": 1e3 * abs(tone(time, baseband_i, 100e6, SETTLE, STOP)),
         "power_mw": -1e3 * float(environment("SIGNOFF_VDD")) * mean(time, session.vector("i(vsup)"), SETTLE, STOP),
+        "code_read": code_at_pins([float(np.interp(SETTLE, time, session.vector(pin))) for pin in CODE_PINS],
+                                  float(environment("SIGNOFF_VDD"))),
     }
     session.command("destroy all")
     return figures
@@ -172,10 +231,21 @@ def main():
     _, phase, tx, code = chosen
     print(f"transients at code R {code[0]:+d} C {code[1]:+d} (leakage at {phase} deg), the lowest .ac gain")
 
-    # the two transients run side by side, each in a process and an ngspice of its own
+    # trim_reg on the kit's standard cells, written once; the two transients run side by side, each in
+    # a process and an ngspice of its own
+    register = write_trim_reg(environment("SIGNOFF_DIR"))
+    register_nodesets = register_guesses(session, register, code, float(environment("SIGNOFF_VDD")), environment("SIGNOFF_DIR"))
     with ProcessPoolExecutor(2, mp_context=multiprocessing.get_context("spawn")) as pool:
-        jobs = [pool.submit(run_transient, "rx_tx_off", code, 0j, False), pool.submit(run_transient, "rx_tx_on", code, tx, True)]
+        jobs = [pool.submit(run_transient, "rx_tx_off", code, 0j, False, register, register_nodesets),
+                pool.submit(run_transient, "rx_tx_on", code, tx, True, register, register_nodesets)]
         off, on = (job.result() for job in jobs)
+    for name, figures in (("tx_off", off), ("tx_on", on)):
+        read = figures["code_read"]
+        print(f"{name}: code at the canceller's pins through trim_reg at {SETTLE * 1e9:.0f} ns: R {read[0]:+d} C {read[1]:+d}")
+        if read != tuple(code):
+            raise SystemExit(f"trim_reg put R {read[0]:+d} C {read[1]:+d} on the canceller's pins, not R {code[0]:+d} C {code[1]:+d}")
+    print(f"trim_reg_code_r = {code[0]}")
+    print(f"trim_reg_code_c = {code[1]}")
     for name, figures in (("tx_off", off), ("tx_on", on)):
         print(f"{name}: gain I {figures['gain_i']:.3f} dB, Q {figures['gain_q']:.3f} dB, 1.1 GHz at rfp "
               f"{figures['rfp_1g1_mv']:.3f} mV, 100 MHz at bbi {figures['residual_100m_mv']:.3f} mV, {figures['power_mw']:.3f} mW")

@@ -139,9 +139,10 @@ stands in the design.
      - high
      - The rx transient synthesises the register for the kit's standard cells, resets it and loads
        the trimmed code through it before settling.
-     - rx bench at every corner (the code read back at the canceller's pins)
-     - register, its standard-cell netlist and a transient of it on transistors built (trim_reg_tran
-       bench); not yet in the rx transient
+     - rx bench at every corner (the code read back at the canceller's pins at the settling time,
+       ``trim_reg_code_r`` and ``trim_reg_code_c``; the bench stops if it differs from the trimmed
+       code); ``tests/test_rx_window.py`` (pin levels to a code)
+     - built
    * - D5
      - A logic bench around a model whose parameters come from a corner could not be corner-free.
      - medium

@@ -81,3 +81,25 @@ def test_period_gains_need_a_positive_reference(rx):
     time = uneven_time(2 * T)
     with pytest.raises(ValueError):
         rx.period_gains(time, np.sin(2 * math.pi * F * time), F, 0.0, 0.0)
+
+
+def pin_levels(rx, code, vdd=1.2):
+    levels = rx.pins(code, vdd)
+    sources = ["vrs", "vrb4", "vrb3", "vrb2", "vrb1", "vrb0", "vcs", "vcb4", "vcb3", "vcb2", "vcb1", "vcb0"]
+    return [levels[source] for source in sources]
+
+
+@pytest.mark.parametrize("code", [(23, 5), (-21, -6), (0, 31), (-31, 0), (1, -16)])
+def test_code_read_back_at_the_pins(rx, code):
+    assert rx.code_at_pins(pin_levels(rx, code), 1.2) == code
+
+
+def test_code_read_back_keeps_the_axes_apart(rx):
+    assert rx.code_at_pins(pin_levels(rx, (5, 23)), 1.2) == (5, 23)
+    assert rx.code_at_pins(pin_levels(rx, (23, 5)), 1.2) != (5, 23)
+
+
+@pytest.mark.parametrize("levels", [[0.0] * 11, [0.0] * 11 + [0.6], [0.0] * 11 + [float("nan")]])
+def test_code_read_back_of_a_garbled_pin_raises(rx, levels):
+    with pytest.raises(ValueError):
+        rx.code_at_pins(levels, 1.2)

@@ -317,6 +317,30 @@ not a test of the stuck state.
   readings that mean nothing. Fix: the bench runs at the search's own 26 dB backoff; the printed
   residuals are 0.066 to 0.33 V and none of the 370 references clips (logic, typical).
 
+- **The whole receiver's operating point fell back to source stepping with trim_reg in it** (107 s
+  an operating point, two of them a transient: scratch rx deck at typical). Cause: a flip-flop held
+  in reset leaves nodes between two off devices, and the muxes ahead of it more, so Newton from the
+  receiver's guesses and gmin stepping both failed. Guesses on the code pins alone did not help
+  (51 s). Fix: the rx bench solves the register alone in reset, at the trimmed code's inputs, in its
+  front-end session, and writes every node of it as a first guess; the receiver's operating point then
+  converges directly (4.4 s).
+
+- **The rx transients took 46 to 52 minutes a corner on the extracted canceller** (CI run of
+  1ef1fc0). Cause: the canceller, static through the run, holds 660 of the receiver's 800 MOS
+  fingers and 3151 wiring capacitors. A 15 ns piece of the TX-off transient at typical took 85 s as
+  extracted, 57 s with the wiring capacitors left out and 7 s with no canceller at all (scratch
+  decks, for the split only). Fix: the transients use KLU, which takes exactly the timepoints of the
+  default solver: the whole TX-off transient at typical took 1375 s against 2052 s, and its gain
+  agreed within 1e-9 dB (scratch runs side by side, code R +23 C +5). A looser trtol (20) took 1141 s
+  and moved the gain by 0.001 dB; it was not taken, because the TX-on gain is the one that moved with
+  reltol. KLU still aborts the .ac of the front end, so the searches keep the default solver. Each
+  search reading costs about 0.63 s, nearly all of it the operating point, which ngspice solves
+  again even when nothing has changed; with each switch's two fingers merged into one device (a
+  scratch edit of the extracted netlist, 660 to 412 devices) it took 0.36 s. Drawing the switches
+  as single fingers would give that, but would put a whole 8 um diffusion on every unit's inner node
+  in place of the shared middle one of two 4 um fingers, about three times the junction area there,
+  and turn the R units' current by a few degrees (hand estimate); it was not done.
+
 ## Real-number model
 
 - **The exhaustive search took 0.29 ms a code** in Icarus, so 200 draws of 63 x 63 codes would have
