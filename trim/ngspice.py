@@ -29,6 +29,21 @@ _EXIT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_int, ctypes.c_bool, ctypes.c_boo
 # lines that make a result worthless
 _FATAL = re.compile(r"(?i)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
                     r"no such vector|unable to open|could not find|singular matrix|is not a valid")
+_SINGULAR = re.compile(r"(?i)singular matrix")
+_RECOVERED = re.compile(r"(?i)(gmin|source) stepping completed")
+
+
+def fatal_lines(printed):
+    """The lines of a command's output that make its result worthless. A singular matrix met inside
+    a gmin or source stepping of the operating point, which a later stepping completes, is not one."""
+    bad = []
+    for index, line in enumerate(printed):
+        if not (_FATAL.search(line) or line.startswith("ngspice exited")):
+            continue
+        if _SINGULAR.search(line) and any(_RECOVERED.search(later) for later in printed[index + 1:]):
+            continue
+        bad.append(line)
+    return bad
 
 
 def start_up():
@@ -79,8 +94,10 @@ class Session:
         start = len(self.lines)
         status = self.lib.ngSpice_Command(text.encode())
         printed = self.lines[start:]
-        bad = [line for line in printed if _FATAL.search(line) or line.startswith("ngspice exited")]
+        bad = fatal_lines(printed)
         if status or bad:
+            if self.log:
+                self.log.flush()
             raise SimulationError(f"ngspice: '{text}': {bad[0] if bad else f'status {status}'}")
         return printed
 

@@ -341,6 +341,14 @@ not a test of the stuck state.
   in place of the shared middle one of two 4 um fingers, about three times the junction area there,
   and turn the R units' current by a few degrees (hand estimate); it was not done.
 
+- **The rx bench stopped at slow_cold on a singular matrix** (CI run of e17ca63, stopped there). With
+  trim_reg in the deck the receiver's operating point at slow_cold no longer converged directly:
+  dynamic gmin stepping met a singular matrix at the LNTA output under KLU and failed, and true gmin
+  stepping then completed (0.562 V at lnp; the default solver took the same path without the
+  warning). The session took any "singular matrix" line as fatal. Fix: such a line is fatal unless a
+  later gmin or source stepping of the same command completes (`tests/test_ngspice_lines.py`), and
+  the session's log is flushed before it raises, so that the run folder keeps what ngspice said.
+
 ## Real-number model
 
 - **The exhaustive search took 0.29 ms a code** in Icarus, so 200 draws of 63 x 63 codes would have
