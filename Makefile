@@ -24,7 +24,7 @@ corners: gds
 
 # the production search at one corner, on the transistors or (TARGET=model) on the real-number model
 TARGET ?= transistors
-TRIM_BENCH := $(if $(filter model,$(TARGET)),trim_model,trim)
+TRIM_BENCH = $(if $(filter model,$(TARGET)),trim_model,$(if $(filter transistors,$(TARGET)),trim,$(error TARGET is transistors or model, not $(TARGET))))
 trim: gds
 	signoff sim $(CONFIG) $(TRIM_BENCH) --corner $(CORNER)
 	@cat build/signoff/ishcan.sim.$(TRIM_BENCH)/spec/$(TRIM_BENCH)/$(CORNER)/command.log

@@ -50,10 +50,11 @@ TX- branches (r_s = 1). C likewise.
 
 ## Results
 
-All figures are from the CI run of commit 1ef1fc0 (`.ci/run` in a clean clone with an empty HOME:
-`signoff run` on `signoff/canceller.toml`, SIGNOFF PASS, and on `signoff/ishcan.toml`, SIGNOFF OPEN
-with every open item on `signoff/pending`; 73 minutes 23 seconds of wall time on 8 cores, with one
-scratch simulation running beside it). The canceller is simulated from its drawn layout, extracted
+All figures are from the CI run of commit e95f0ac (`.ci/run` in a clean clone with an empty HOME:
+`signoff run` on `signoff/canceller.toml` and on `signoff/ishcan.toml`, SIGNOFF PASS on both; 73
+minutes 52 seconds of wall time on 8 cores). The datasheet, `doc/datasheet.md`, is generated from
+that run by `make datasheet` and holds every row at every corner with its margin. The canceller is
+simulated from its drawn layout, extracted
 with wiring capacitance; the balun, LNTA, mixer, LO generator, TIAs and bias are schematics with
 estimated wire loads (signoff marks each row "met on the schematic" for that reason). Corners:
 typical (tt, 1.20 V, 27 C), slow (ss, 1.14 V, 85 C), slow_cold (ss, 1.14 V, -40 C), fast (ff, 1.26 V,
@@ -65,20 +66,20 @@ typical (tt, 1.20 V, 27 C), slow (ss, 1.14 V, 85 C), slow_cold (ss, 1.14 V, -40 
 | cancellation, every corner, 5 mismatch samples each | at least 22 dB | 29.7 dB (least sample) | 26.8 dB (slow_cold, sample 3) | extracted canceller |
 | width with at least 15 dB of cancellation | at least 15 MHz | 22.4 MHz | 22.4 MHz (typical) | extracted canceller |
 | width with at least 20 dB of cancellation (stretch, typical) | at least 10 MHz | 10.4 MHz | | extracted canceller |
-| conversion gain, antenna to baseband I, 1.21 GHz in, 1.2 GHz LO | at least 20 dB | 27.5 dB | 26.9 dB (slow) | transistors, canceller extracted |
-| gain drop with -10 dBm of leakage, trimmed | at most 1 dB | 0.04 dB | 0.19 dB (slow) | transistors, canceller extracted |
+| conversion gain, antenna to baseband I, 1.21 GHz in, 1.2 GHz LO | at least 20 dB | 27.5 dB | 26.9 dB (slow) | transistors, canceller extracted, code through trim_reg |
+| gain drop with -10 dBm of leakage, trimmed | at most 1 dB | 0.04 dB | 0.19 dB (slow) | transistors, canceller extracted, code through trim_reg |
 | NF of the LNTA at the trimmed codes, 1.2 GHz (.noise estimate) | at most 5.5 dB | 4.30 dB | 5.01 dB (slow) | transistors, canceller extracted |
-| power, typical | at most 24 mW | 20.5 mW | | transistors, canceller extracted |
+| power, typical | at most 24 mW | 20.5 mW | | transistors, canceller extracted, code through trim_reg |
 | S11 at 1.2 GHz, trimmed codes (stretch) | at most -10 dB | -13.2 dB | -11.3 dB (fast) | transistors, canceller extracted |
 | least phase margin of every feedback loop | at least 45 deg | 66.3 deg | 61.5 deg (fast, TIA CMFB) | schematic |
-| model agreement (gain, phase) and search accuracy over 200 draws | 0.5 dB, 3 deg, 95% | 0.164 dB, 1.47 deg, 100% | 0.190 dB (fast), 1.57 deg (slow), 100% at every corner | model against extracted canceller |
-| trim-code logic: failures of the Icarus bench around the model, outputs unknown after reset | 0, 0 | 0, 0 | | RTL and the model, its parameters from block simulations at typical; `signoff sim`, not yet a CI run |
-| trim-code logic in the kit's stock flow: route violations; setup and hold slack, 50 MHz, 5% derate | 0; at least 0 ns | 0; slow 15.08, 0.477 ns; fast 15.62, 0.198 ns | 0.198 ns (hold, fast) | routed, extracted; `signoff sim`, not yet a CI run |
+| model agreement (gain, phase) and search accuracy over 200 draws | 0.5 dB, 3 deg, 95% | 0.164 dB, 1.47 deg, 100% | 0.190 dB (fast), 1.57 deg (slow), 100% at every corner | model, parameters from block simulations with the extracted canceller |
+| trim-code logic: failures of the Icarus bench around the model, outputs unknown after reset | 0, 0 | 0, 0 | | RTL and the model, its parameters from block simulations at typical |
+| trim-code logic in the kit's stock flow: route violations; setup and hold slack, 50 MHz, 5% derate | 0; at least 0 ns | 0; slow 15.08, 0.477 ns; fast 15.62, 0.198 ns | 0.198 ns (hold, fast) | routed, extracted |
 | canceller alone: full-scale Norton current, R and C | 2.88 to 5.76 mA | 4.13, 4.23 mA | 3.76 mA (R at slow, C at fast) | extracted canceller |
 | highest divider clock (project row) | at least 4.0 GHz | 5.25 GHz | 4.25 GHz (slow, slow_cold) | schematic |
 | TIA start-up from inputs and outputs at vdd (project row) | 1 | 1 | 1 at every corner | schematic |
 | DC loop gain of the LNTA's CMFB (project rows) | at least 30 dB | 46.9 dB | 45.9 dB (slow); 42.3 dB at ff, 85 C, 1.14 V | schematic |
-| rx transients settled: gain change between two 10 MHz periods (project row) | at most 0.05 dB | 0.012 dB | 0.032 dB (slow) | transistors, canceller extracted |
+| rx transients settled: gain change between two 10 MHz periods (project row) | at most 0.05 dB | 0.014 dB | 0.036 dB (slow) | transistors, canceller extracted |
 | antenna port: source resistance, NF of a 50 ohm load at 290 K (bench self-checks) | 50 ohm, 3.01 dB | 50.0 ohm, 3.010 dB | the same at every corner | bench |
 
 Other figures of the same run: the drawn canceller takes 0.070 mm2 (69,872 um2) and carries 7.07 pF
@@ -86,15 +87,17 @@ of extracted wiring capacitance in all, 0.32 pF of it on rfp; DRC clean in the k
 LVS 536 devices and 17 ports matched. Its full scale in the front end is 4.13 mA (R) and 4.23 mA (C)
 at typical, 89.0 deg apart, so -10 dBm of leakage is 0.75 of full scale (0.79 to 0.85 at the other
 corners). A search takes at most 46 readings; NF with codes zero is 2.70 dB at typical and 3.31 dB
-at slow; power is 17.2 to 23.8 mW at the other corners. The planted faults are caught: the TIA's
-start-up path disabled (start-up row) and one canceller unit drawn on its neighbour group's enable
-lines (LVS). The model's rows were run apart from that CI run, with `signoff sim` of the model bench at each
-corner (commit 9538ea8 at typical and slow, 9c771a5 at slow_cold and fast, 76 to 90 s of wall time
-each). Its planted fault was run the same way on a copy of commit 213a20c with the patch applied:
-the C-DAC's MSB units drawn 3.47 um wide instead of 4.47 um put the model 1.07 dB off at typical
-and 1.02 dB off at slow (model_gain_error), against 0.16 and 0.15 dB without the fault. One trim reading costs 0.62 to 0.70 s on the extracted canceller at typical (25 readings
-timed in one session on the netlists of a `signoff sim` run of commit 800ff8b), against 0.32 s on the
-schematic.
+at slow; power is 17.2 to 23.8 mW at the other corners. In the rx transients the trimmed code is
+loaded through trim_reg, synthesised for the kit's standard cells, and read back at the canceller's
+pins at every corner (R +23 C +5 at typical, R -20 C -6 at fast). The four planted faults are
+caught: one canceller unit drawn on its neighbour group's enable lines (LVS of the drawn canceller),
+the TIA's start-up path disabled (start-up row at every corner), the sign bit of r_s reset to 1 in
+trim_reg (logic bench, 4 failures), and the C-DAC's MSB units drawn 3.47 um wide instead of 4.47 um
+(model_gain_error, 1.02 to 1.11 dB at the four corners, against 0.15 to 0.19 dB without the fault).
+One trim reading costs 0.62 to 0.70 s on the extracted canceller at typical (25 readings timed in one
+session on the netlists of a `signoff sim` run of commit 800ff8b), against 0.32 s on the schematic.
+In the same clean clone after that run, `make trim CORNER=slow` found R +6 C -21 on the transistors
+in 34 readings, and `make trim CORNER=slow TARGET=model` found the same code on the model.
 
 ![The drawn canceller: decode and group drivers at the left, the C array below and the R array above,
 the rfp trunk down the middle](doc/canceller_layout.png)
@@ -138,6 +141,26 @@ tone. `trim/model_target.py` is the model target, `ModelTarget`: the same two ca
 real-number model in Icarus, driven through cocotb, where a reading beyond the TIA's output range
 raises `ClippedReading`. `make trim CORNER=slow TARGET=model` runs the search on the model at that
 corner and prints what `make trim` prints for the transistors.
+
+## Trim-code register
+
+`rtl/trim_reg.sv` holds the canceller's twelve code bits between trims.
+
+| port | direction | function |
+|---|---|---|
+| clk | input | load clock, 50 MHz at most |
+| rst_n | input | asynchronous reset, active low: every bit zero, so the canceller is off |
+| load | input | high: code_in is captured on the rising clk edge |
+| code_in[11:0] | input | r_s, r_b4..r_b0, c_s, c_b4..c_b0 |
+| code[11:0] | output | to the canceller's pins, in the same order |
+
+The logic bench (`rtl/logic.py`, at typical) runs it in Icarus from an unknown start through reset
+and loads every code, then drives the real-number model through it and compares each residual with
+that of the same code driven straight into the model, its parameters made by the model bench's own
+block simulations. The flow bench (`flow/flow.py`) takes it through the kit's stock OpenROAD flow and
+times the routed block with the slow and the fast Liberty, one at a time, with a 5% derate. The rx
+bench synthesises it with Yosys for the kit's standard cells, holds it in reset through the
+operating point, loads the trimmed code at 2 ns and reads the code back at the canceller's pins.
 
 ## Real-number model
 
@@ -191,7 +214,7 @@ optimum.
 | `gmid/` | the gm/ID table builder and its tables |
 | `signoff/` | the sign-off configurations, the locked limits and the open items |
 | `tests/` | pytest cases (`cases/` inputs written here), planted faults (`faults/`) |
-| `doc/` | the datasheet's generator, the design review with its coverage, the design notes with the crossed corners, the layout's picture |
+| `doc/` | the datasheet, its generator and plots, the design review with its coverage, the design notes with the crossed corners, the layout's picture |
 
 ## Estimates and caveats
 
@@ -202,9 +225,10 @@ with estimated wire loads. The rx transients run at ngspice's reltol of 1e-3 for
 netlist, 1e-4 read the TX-on gain 0.25 dB lower and the TX-off gain 0.016 dB higher, so the gain drop
 is uncertain by about 0.25 dB (design notes). The TIA start-up bench starts from ngspice's transient
 operating point on purpose: with the start-up pull-downs fighting the holds no DC method converges,
-and that point is the held state the bench means. CI takes about 73 minutes on 8 cores against its
-30-minute aim, because the rx bench's two 260 ns transients on the extracted canceller took 46 to 52
-minutes a corner in that run (listed in `signoff/pending`). The model's baseband takes the ideal
-25% mixer's conversion and the TIA's static output range: it is meant for the trim's readings and
-their clip, not for the receiver's gain, which the rx bench measures on transistors. The rx
-transient does not yet load its code through the trim-code register (see `signoff/pending`).
+and that point is the held state the bench means. CI takes about 74 minutes on 8 cores against its
+30-minute aim, because the rx bench's two 260 ns transients on the extracted canceller, with
+trim_reg on transistors, took 43 to 50 minutes a corner in that run, started after 16 minutes of the
+cancel runs (listed in `signoff/pending`; the design notes give what was tried). The model's
+baseband takes the ideal 25% mixer's conversion and the
+TIA's static output range: it is meant for the trim's readings and their clip, not for the
+receiver's gain, which the rx bench measures on transistors.

@@ -349,6 +349,26 @@ not a test of the stuck state.
   later gmin or source stepping of the same command completes (`tests/test_ngspice_lines.py`), and
   the session's log is flushed before it raises, so that the run folder keeps what ngspice said.
 
+## CI time
+
+CI aims at 30 minutes on 8 cores. The CI run of e95f0ac took 73 min 52 s (SIGNOFF PASS), of 1ef1fc0
+73 min 23 s. What was tried, with each run:
+
+| attempt | run | result |
+|---|---|---|
+| rx transients at reltol 1e-3, not 1e-4 | scratch rx decks at typical | 3.0 times faster; the TX-on gain 0.25 dB higher (kept, noted under transient start states) |
+| full-node first guesses for the front end | 25 readings timed in one session | 27-39 Newton iterations down to 5-13, time unchanged (reverted) |
+| KLU in the rx transients | TX-off transient at typical, side by side | 2052 s to 1375 s, gain within 1e-9 dB (kept) |
+| rx listed first in the configuration | CI run of e95f0ac | signoff started the 24 cancel runs first all the same |
+| trtol 20 in the transients | TX-off transient at typical | 1375 s to 1141 s; not taken, as the TX-on gain moves with the step control |
+
+What sets the time is the extracted canceller's 660 MOS fingers, evaluated at every step of every
+transient and at every operating point of every reading, and, since trim_reg came into the rx
+transients, its 528 MOS: the typical rx transients took 41 min with it (`signoff sim` of the rx
+bench) against 23 min for the TX-off transient without it (scratch run, KLU). Merging each switch's two fingers would cut a reading
+from 0.63 to 0.36 s, but needs switches drawn as single fingers (above, under the rx transients'
+time); it was not done.
+
 ## Real-number model
 
 - **The exhaustive search took 0.29 ms a code** in Icarus, so 200 draws of 63 x 63 codes would have
