@@ -13,7 +13,8 @@ import numpy as np
 from frontend import ROOT, canceller_guesses, check_guesses, environment, open_front_end, reflection, trim_at_phases
 from rtl.netlist import write_trim_reg
 from trim.ngspice import Session
-from trim.spice_target import pins
+from trim.search import code_of
+from trim.spice_target import SOURCES, pins
 
 DESIRED_EMF = math.sqrt(8 * 50 * 1e-7)  # -40 dBm available at 50 ohm, volts peak
 CLOCK_HZ = 2.4e9  # twice the 1.2 GHz LO
@@ -49,12 +50,18 @@ def top_level_guesses(vdd):
     return "\n".join(lines)
 
 
+def register_lines(code, vdd, reset, clock):
+    """The code sources, trim_reg's reset, clock and load, and its instance driving the code pins."""
+    levels = pins(code, vdd)
+    return [*(f"{source} {pin}_in 0 dc {levels[source]:g}" for source, pin in zip(SOURCES, CODE_PINS)),
+            f"vtrst trst_n 0 {reset}", f"vtclk tclk 0 {clock}", f"vtload tload 0 {vdd}",
+            f"xtrim tclk trst_n tload {' '.join(f'{pin}_in' for pin in CODE_PINS)}",
+            f"+ {' '.join(CODE_PINS)} vdd 0 trim_reg"]
+
+
 def transient_deck(code, tx, replica, register, register_nodesets=()):
     """The whole receiver, its antenna port, replica, clock, and trim_reg loading the code; tones by .param."""
     vdd = float(environment("SIGNOFF_VDD"))
-    levels = pins(code, vdd)
-    names = {"vrs": "r_s", "vcs": "c_s", **{f"v{axis}b{bit}": f"{axis}_b{bit}" for axis in "rc" for bit in range(5)}}
-    codes = "\n".join(f"{source} {names[source]}_in 0 dc {volts:g}" for source, volts in levels.items())
     period = 1 / CLOCK_HZ
     return f"""* rx transient at {environment('SIGNOFF_CORNER')}
 .include {environment('SIGNOFF_HEADER')}
@@ -71,12 +78,7 @@ rckp ckp0 ckp 50 noisy=0
 rckm ckm0 ckm 50 noisy=0
 
 * trim_reg held in reset (codes zero) through the operating point, released at 1 ns, loads at 2 ns
-{codes}
-vtrst trst_n 0 pwl(0 0 1n 0 1.1n {vdd})
-vtclk tclk 0 pwl(0 0 2n 0 2.1n {vdd})
-vtload tload 0 {vdd}
-xtrim tclk trst_n tload {" ".join(f"{pin}_in" for pin in CODE_PINS)}
-+ {" ".join(CODE_PINS)} vdd 0 trim_reg
+{chr(10).join(register_lines(code, vdd, f"pwl(0 0 1n 0 1.1n {vdd})", f"pwl(0 0 2n 0 2.1n {vdd})"))}
 
 xdut vdd 0 rfin txp txm ckp ckm iref {" ".join(CODE_PINS)} bbi_p bbi_m bbq_p bbq_m ishcan
 cbip bbi_p 0 1p
@@ -102,15 +104,10 @@ def register_guesses(session, register, code, vdd, folder):
     alone in session (then removed). Its flip-flops in reset leave nodes between two off devices, where
     the whole receiver's operating point otherwise fell back to source stepping (two minutes an op)."""
     path = os.path.join(folder, "trim_reg_op.sp")
-    inputs = " ".join(f"{pin}_in" for pin in CODE_PINS)
-    levels = pins(code, vdd)
-    sources = ["vrs", "vrb4", "vrb3", "vrb2", "vrb1", "vrb0", "vcs", "vcb4", "vcb3", "vcb2", "vcb1", "vcb0"]
     with open(path, "w") as handle:
         handle.write("\n".join([
             "* trim_reg held in reset", f".include {environment('SIGNOFF_HEADER')}", *register,
-            f"vsup vdd 0 {vdd}", "vtrst trst_n 0 0", "vtclk tclk 0 0", f"vtload tload 0 {vdd}",
-            *(f"{source} {pin}_in 0 {levels[source]:g}" for source, pin in zip(sources, CODE_PINS)),
-            f"xtrim tclk trst_n tload {inputs} {' '.join(CODE_PINS)} vdd 0 trim_reg",
+            f"vsup vdd 0 {vdd}", *register_lines(code, vdd, 0, 0),
             *(f"c{pin} {pin} 0 10f" for pin in CODE_PINS), ".end", ""]))
     session.command(f"source {path}")
     session.command("op")
@@ -126,19 +123,15 @@ def register_guesses(session, register, code, vdd, folder):
 
 def code_at_pins(levels, vdd):
     """The signed code (R, C) that logic levels at the canceller's pins, in CODE_PINS order, stand for;
-    a level within 20% of vdd of the midpoint raises."""
+    a level within 30% of vdd of the midpoint raises."""
     if len(levels) != len(CODE_PINS):
         raise ValueError(f"{len(levels)} pin levels, not {len(CODE_PINS)}")
-    bits = []
+    word = 0
     for pin, level in zip(CODE_PINS, levels):
         if not math.isfinite(level) or abs(level - vdd / 2) < 0.3 * vdd:
             raise ValueError(f"{pin} sits at {level:.3f} V, not a logic level")
-        bits.append(level > vdd / 2)
-    code = []
-    for sign, magnitude in ((bits[0], bits[1:6]), (bits[6], bits[7:12])):
-        value = sum(16 >> index for index, bit in enumerate(magnitude) if bit)
-        code.append(-value if sign else value)
-    return tuple(code)
+        word = word << 1 | (level > vdd / 2)
+    return code_of(word)
 
 
 def window(time, signal, start, stop):

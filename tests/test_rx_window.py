@@ -85,8 +85,7 @@ def test_period_gains_need_a_positive_reference(rx):
 
 def pin_levels(rx, code, vdd=1.2):
     levels = rx.pins(code, vdd)
-    sources = ["vrs", "vrb4", "vrb3", "vrb2", "vrb1", "vrb0", "vcs", "vcb4", "vcb3", "vcb2", "vcb1", "vcb0"]
-    return [levels[source] for source in sources]
+    return [levels[source] for source in rx.SOURCES]
 
 
 @pytest.mark.parametrize("code", [(23, 5), (-21, -6), (0, 31), (-31, 0), (1, -16)])

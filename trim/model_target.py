@@ -9,7 +9,7 @@ import math
 import pathlib
 import sys
 
-from trim.search import FULL, ClippedReading
+from trim.search import FULL, ClippedReading, code_of, code_word
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 SOURCES = ["phasor.sv", "canceller.sv", "front_end.sv", "baseband.sv", "ishcan_model.sv"]
@@ -77,19 +77,6 @@ def read_parameters(path):
 def write_parameters(path, values):
     lines = [f"{name} = {values[name]:.10g}  # {PARAMETERS[name]}" for name in PARAMETERS]
     pathlib.Path(path).write_text("\n".join(lines) + "\n")
-
-
-def code_word(code):
-    """The canceller's pins for a signed code (R, C): r_s r_b4..r_b0 c_s c_b4..c_b0."""
-    r, c = (int(value) for value in code)
-    if max(abs(r), abs(c)) > FULL:
-        raise ValueError(f"code {code} is outside +-{FULL}")
-    return (r < 0) << 11 | abs(r) << 6 | (c < 0) << 5 | abs(c)
-
-
-def code_of(word):
-    magnitude_r, magnitude_c = (word >> 6) & 31, word & 31
-    return (-magnitude_r if word >> 11 & 1 else magnitude_r, -magnitude_c if word >> 5 & 1 else magnitude_c)
 
 
 class ModelTarget:

@@ -12,6 +12,20 @@ FULL = 31
 MID = 16
 
 
+def code_word(code):
+    """The canceller's twelve pins as one word, MSB first: r_s r_b4..r_b0 c_s c_b4..c_b0."""
+    r, c = (int(value) for value in code)
+    if max(abs(r), abs(c)) > FULL:
+        raise ValueError(f"code {code} is outside +-{FULL}")
+    return (r < 0) << 11 | abs(r) << 6 | (c < 0) << 5 | abs(c)
+
+
+def code_of(word):
+    """The signed code (R, C) of a word of the canceller's pins."""
+    magnitude_r, magnitude_c = (word >> 6) & 31, word & 31
+    return (-magnitude_r if word >> 11 & 1 else magnitude_r, -magnitude_c if word >> 5 & 1 else magnitude_c)
+
+
 class GarbledReading(ValueError):
     """A reading that is not one finite positive number."""
 

@@ -7,22 +7,21 @@ sample and the parsed circuit are kept from one reading to the next.
 
 import numpy as np
 
+from trim.search import code_word
+
 TX_HZ = 1.1e9
-BITS = ("b4", "b3", "b2", "b1", "b0")
 LOAD_OHMS = 50.0
+
+# the code sources in the order of the canceller's pins, r_s r_b4..r_b0 c_s c_b4..c_b0
+SOURCES = tuple(f"v{axis}{bit}" for axis in "rc" for bit in ("s", "b4", "b3", "b2", "b1", "b0"))
 
 
 def pins(code, vdd):
     """{source: volts} for a signed code (R, C)."""
-    if len(code) != 2 or any(abs(int(value)) > 31 for value in code):
-        raise ValueError(f"code {code} is not a pair within +-31")
-    levels = {}
-    for axis, value in zip("rc", code):
-        magnitude = abs(int(value))
-        levels[f"v{axis}s"] = vdd if value < 0 else 0.0
-        for weight, bit in zip((16, 8, 4, 2, 1), BITS):
-            levels[f"v{axis}{bit}"] = vdd if magnitude & weight else 0.0
-    return levels
+    if len(code) != 2:
+        raise ValueError(f"code {code} is not a pair")
+    word = code_word(code)
+    return {source: vdd if word >> (11 - index) & 1 else 0.0 for index, source in enumerate(SOURCES)}
 
 
 class SpiceTarget:
