@@ -70,18 +70,76 @@ def check_guesses(session, deck):
         raise SystemExit(f"first guesses on nodes that the circuit does not have: {' '.join(missing)}")
 
 
+MERGED_NETLIST = "cells_merged.spice"
+MOS_MODELS = re.compile(r"(?i)^sg13_(lv|hv)_[np]mos$")
+
+
+def merge_fingers(netlist):
+    """The netlist with each set of MOS fingers that share their four nets, model and sizes written
+    as one device with m = their count. The drawn switches are two fingers each, which the extraction
+    writes as two devices; the two halves of a finger pair have drain and source swapped, so the
+    diffusion values are swapped with them. Returns the text and the counts of devices before and after."""
+    lines, groups, inside, before, after = [], {}, False, 0, 0
+
+    def close():
+        nonlocal after
+        for text, count in groups.values():
+            lines.append(text if count == 1 else f"{text} m={count:g}")
+        after += len(groups)
+        groups.clear()
+
+    for line in netlist.splitlines():
+        fields = line.split()
+        if fields and fields[0].lower() == ".subckt":
+            inside = True
+        elif fields and fields[0].lower() == ".ends":
+            close()
+            inside = False
+        parameters = dict(field.split("=", 1) for field in fields[6:] if field.count("=") == 1)
+        if not (inside and len(fields) >= 6 and fields[0][0] in "xX" and MOS_MODELS.match(fields[5])
+                and len(parameters) == len(fields) - 6):
+            lines.append(line)
+            continue
+        before += 1
+        drain, gate, source, bulk, model = fields[1:6]
+        count = float(parameters.pop("m", 1))
+        if drain > source:
+            drain, source = source, drain
+            for first, second in (("ad", "as"), ("pd", "ps")):
+                if first in parameters or second in parameters:
+                    parameters[first], parameters[second] = parameters.pop(second, "0"), parameters.pop(first, "0")
+        key = (drain, gate, source, bulk, model.lower(), tuple(sorted(parameters.items())))
+        if key in groups:
+            groups[key][1] += count
+        else:
+            text = " ".join([fields[0], drain, gate, source, bulk, model] + [f"{k}={v}" for k, v in parameters.items()])
+            groups[key] = [text, count]
+    close()
+    return "\n".join(lines) + "\n", before, after
+
+
+def bench_netlist(folder):
+    """signoff's netlist with the canceller's fingers merged (merge_fingers), written to the run
+    folder; its path. Prints the device counts."""
+    text, before, after = merge_fingers(pathlib.Path(environment("SIGNOFF_NETLIST")).read_text())
+    path = pathlib.Path(folder) / MERGED_NETLIST
+    path.write_text(text)
+    print(f"netlist: {before} MOS fingers simulated as {after} devices (parallel fingers merged)")
+    return path
+
+
 def open_front_end(name, blocks=None, cancellers=("xcanc",)):
     """One ngspice session of the front end at the corner and sample that signoff gives; blocks is a
     further include beside it, whose canceller instances are named in cancellers."""
     folder = pathlib.Path(environment("SIGNOFF_DIR"))
     vdd = float(environment("SIGNOFF_VDD"))
-    netlist = pathlib.Path(environment("SIGNOFF_NETLIST")).read_text()
+    netlist = bench_netlist(folder)
     includes = [f"{ROOT}/benches/frontend.inc"] + ([str(blocks)] if blocks else [])
     text = "\n".join([f"* {name} at {environment('SIGNOFF_CORNER')}",
                       f".include {environment('SIGNOFF_HEADER')}",
-                      f".include {environment('SIGNOFF_NETLIST')}",
+                      f".include {netlist}",
                       *[f".include {path}" for path in includes],
-                      *[line for instance in cancellers for line in canceller_guesses(netlist, instance, vdd)],
+                      *[line for instance in cancellers for line in canceller_guesses(netlist.read_text(), instance, vdd)],
                       ".end", ""])
     deck = folder / f"{name}.sp"
     deck.write_text(text)

@@ -4,13 +4,14 @@ that loads rfp most; four trims on the front end (.ac), then a TX-off and a TX-o
 import math
 import multiprocessing
 import os
+import pathlib
 import re
 import sys
 from concurrent.futures import ProcessPoolExecutor
 
 import numpy as np
 
-from frontend import ROOT, canceller_guesses, check_guesses, environment, open_front_end, reflection, trim_at_phases
+from frontend import MERGED_NETLIST, ROOT, canceller_guesses, check_guesses, environment, open_front_end, reflection, trim_at_phases
 from rtl.netlist import write_trim_reg
 from trim.ngspice import Session
 from trim.search import code_of
@@ -31,13 +32,12 @@ CODE_PINS = ["r_s", "r_b4", "r_b3", "r_b2", "r_b1", "r_b0", "c_s", "c_b4", "c_b3
 TOP_NAMES = {"outp": "lnp", "outm": "lnm", "iref": None}
 
 
-def top_level_guesses(vdd):
+def top_level_guesses(vdd, netlist):
     """The front end's first guesses (nodesets.inc, and the canceller's decode as the included netlist
     names it) renamed for the top instance xdut, and the TIAs' own."""
     with open(os.path.join(ROOT, "benches", "nodesets.inc")) as handle:
         lines = [line.strip() for line in handle if line.startswith(".nodeset")]
-    with open(environment("SIGNOFF_NETLIST")) as handle:
-        lines += canceller_guesses(handle.read(), "xcanc", vdd)
+    lines += canceller_guesses(pathlib.Path(netlist).read_text(), "xcanc", vdd)
 
     def rename(match):
         node = TOP_NAMES.get(match[1], match[1])
@@ -59,13 +59,13 @@ def register_lines(code, vdd, reset, clock):
             f"+ {' '.join(CODE_PINS)} vdd 0 trim_reg"]
 
 
-def transient_deck(code, tx, replica, register, register_nodesets=()):
+def transient_deck(code, tx, replica, netlist, register, register_nodesets=()):
     """The whole receiver, its antenna port, replica, clock, and trim_reg loading the code; tones by .param."""
     vdd = float(environment("SIGNOFF_VDD"))
     period = 1 / CLOCK_HZ
     return f"""* rx transient at {environment('SIGNOFF_CORNER')}
 .include {environment('SIGNOFF_HEADER')}
-.include {environment('SIGNOFF_NETLIST')}
+.include {netlist}
 .include {ROOT}/cells/ishcan.spice
 .include {ROOT}/benches/antenna.inc
 {chr(10).join(register)}
@@ -89,7 +89,7 @@ cbqm bbq_m 0 1p
 * the mixer's switch side at the TIA inputs' level, as the running lo does (an .ic on mq alone left
 * every phase off and the coupling capacitors 0.1 V off their charge, for 25 ns of common-mode settling)
 .nodeset v(xdut.xlo.mq)=0 v(xdut.xlo.mqb)={vdd}
-{top_level_guesses(vdd)}
+{top_level_guesses(vdd, netlist)}
 {chr(10).join(register_nodesets)}
 * ngspice's default tolerance for the transients alone, for time: 1e-4 took 3.0 times as long and read
 * the TX-on gain 0.25 dB lower (27.11 against 27.37 dB; design notes, transient start states). KLU
@@ -178,11 +178,11 @@ def trusted_drop(off, on, limit=SETTLE_LIMIT_DB):
     return abs(off["gain_i"] - on["gain_i"]) if settle <= limit else None
 
 
-def run_transient(name, code, tx, replica, register, register_nodesets):
+def run_transient(name, code, tx, replica, netlist, register, register_nodesets):
     """One transient in an ngspice session of its own."""
     folder = environment("SIGNOFF_DIR")
     path = os.path.join(folder, f"{name}.sp")
-    deck = transient_deck(code, tx, replica, register, register_nodesets)
+    deck = transient_deck(code, tx, replica, netlist, register, register_nodesets)
     with open(path, "w") as handle:
         handle.write(deck)
     session = Session(path, os.path.join(folder, f"{name}.ngspice.log"))
@@ -212,6 +212,7 @@ def run_transient(name, code, tx, replica, register, register_nodesets):
 
 def main():
     session, target = open_front_end("rx")
+    netlist = pathlib.Path(environment("SIGNOFF_DIR")) / MERGED_NETLIST
     _, zero_gain = reflection(session, target, (0, 0))
     print(f"ac_gain_code0_db = {20 * math.log10(zero_gain):.3f}")
     chosen = None
@@ -229,8 +230,8 @@ def main():
     register = write_trim_reg(environment("SIGNOFF_DIR"))
     register_nodesets = register_guesses(session, register, code, float(environment("SIGNOFF_VDD")), environment("SIGNOFF_DIR"))
     with ProcessPoolExecutor(2, mp_context=multiprocessing.get_context("spawn")) as pool:
-        jobs = [pool.submit(run_transient, "rx_tx_off", code, 0j, False, register, register_nodesets),
-                pool.submit(run_transient, "rx_tx_on", code, tx, True, register, register_nodesets)]
+        jobs = [pool.submit(run_transient, "rx_tx_off", code, 0j, False, netlist, register, register_nodesets),
+                pool.submit(run_transient, "rx_tx_on", code, tx, True, netlist, register, register_nodesets)]
         off, on = (job.result() for job in jobs)
     for name, figures in (("tx_off", off), ("tx_on", on)):
         read = figures["code_read"]
