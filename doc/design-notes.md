@@ -339,7 +339,8 @@ not a test of the stuck state.
   scratch edit of the extracted netlist, 660 to 412 devices) it took 0.36 s. Drawing the switches
   as single fingers would give that, but would put a whole 8 um diffusion on every unit's inner node
   in place of the shared middle one of two 4 um fingers, about three times the junction area there,
-  and turn the R units' current by a few degrees (hand estimate); it was not done.
+  and turn the R units' current by a few degrees (hand estimate); it was not done. The benches now
+  merge the fingers in the netlist that they simulate instead (CI time).
 
 - **The rx bench stopped at slow_cold on a singular matrix** (CI run of e17ca63, stopped there). With
   trim_reg in the deck the receiver's operating point at slow_cold no longer converged directly:
@@ -361,13 +362,33 @@ CI aims at 30 minutes on 8 cores. The CI run of e95f0ac took 73 min 52 s (SIGNOF
 | KLU in the rx transients | TX-off transient at typical, side by side | 2052 s to 1375 s, gain within 1e-9 dB (kept) |
 | rx listed first in the configuration | CI run of e95f0ac | signoff started the 24 cancel runs first all the same |
 | trtol 20 in the transients | TX-off transient at typical | 1375 s to 1141 s; not taken, as the TX-on gain moves with the step control |
+| parallel fingers merged in the simulated netlist | 20 ns pieces of the TX-off deck at typical; `signoff sim` of cancel, nf, model and rx at typical | the same Newton iterations and timepoints; 89 to 57 s without trim_reg, 144 to 110 s with it; cancel, NF and model figures unchanged to the printed digit; rx transients 28 against 41 min (kept, below) |
+| tmax 50 ps, not 20 ps, in the rx transients | `signoff sim` of rx at typical, merged, side by side | 24 against 28 min; TX-on gain 0.021 dB lower, period-to-period difference 0.022 against 0.009 dB; not taken, as rx_settled had 0.014 dB left at slow |
+| clock phases as a tanh-shaped sine with the pulse's 20 ps edges, no breakpoints | 20 ns pieces of the TX-off deck at typical | 89 to 72 s on the unmerged deck, with twice the rejected steps; with the fingers merged (and tmax 50 ps) 59 s against 57 s for the pulses; not taken |
 
-What sets the time is the extracted canceller's 660 MOS fingers, evaluated at every step of every
-transient and at every operating point of every reading, and, since trim_reg came into the rx
-transients, its 528 MOS: the typical rx transients took 41 min with it (`signoff sim` of the rx
-bench) against 23 min for the TX-off transient without it (scratch run, KLU). Merging each switch's two fingers would cut a reading
-from 0.63 to 0.36 s, but needs switches drawn as single fingers (above, under the rx transients'
-time); it was not done.
+What sets the time is the MOS count that every Newton iteration evaluates: PSP's evaluation is 70%
+of the profile of a transient (perf, 9 ns piece at typical). The extracted canceller writes each
+two-finger switch as two devices with the same four nets, drain and source swapped (660 MOS, 248
+pairs), and trim_reg on the kit's standard cells adds 528 MOS that sit still after the load.
+
+- **Fingers merged.** `benches/frontend.py` writes the included netlist again with each set of MOS
+  that share nets, model, size and diffusion (after the swap) as one device with m = their count:
+  660 to 412 in the canceller. This is exact where there is no mismatch: a 20 ns piece of the
+  transient took the same 8527 iterations at 2208 timepoints, cancel, NF and model read the same
+  figures at typical, and `tests/test_fingers.py` finds a merged pair's currents equal to 1e-9. With
+  mismatch each pair takes one draw, whose threshold and mobility spread the kit scales by
+  1/sqrt(m) (its width and length offsets it does not, so those spread a little wider than for two
+  fingers); the samples are other draws than the unmerged ones. Over a whole
+  260 ns transient the changed rounding takes other timesteps: at typical the TX-off gain read 27.511
+  against 27.512 dB and the TX-on gain 27.439 against 27.469 dB, which is the transient's own
+  numerical spread at reltol 1e-3 (see the reltol row).
+- **What is left.** The work is set by the eight rx transients (two a corner, each single-threaded).
+  Without trim_reg, with the fingers merged, a 20 ns piece took 57 of the 144 s of the unmerged deck
+  with trim_reg, so the transients alone would take about 17 to 21 min each, some 150 core-minutes;
+  the 24 cancel runs take about 97 core-minutes and the other benches about 40. That is at least 36
+  minutes on 8 cores before the tests, the drawing and the faults, so the 30-minute aim is out of
+  reach while rx runs its two 260 ns transients at four corners on the extracted canceller, and
+  trim_reg in them (review case D4) nearly doubles each (110 against 57 s for the merged piece).
 
 ## Real-number model
 
