@@ -45,8 +45,7 @@ def top_level_guesses(vdd, netlist):
 
     lines = [re.sub(r"v\(([^)]+)\)", rename, line) for line in lines]
     lines += [".nodeset v(xdut.bip)=0.35 v(xdut.bim)=0.35 v(xdut.bqp)=0.35 v(xdut.bqm)=0.35",
-              ".nodeset v(bbi_p)=0.35 v(bbi_m)=0.35 v(bbq_p)=0.35 v(bbq_m)=0.35",
-              ".nodeset v(xdut.xtia_i.n1p)=0.5 v(xdut.xtia_i.n1m)=0.5 v(xdut.xtia_q.n1p)=0.5 v(xdut.xtia_q.n1m)=0.5"]
+              ".nodeset v(bbi_p)=0.35 v(bbi_m)=0.35 v(bbq_p)=0.35 v(bbq_m)=0.35"]
     return "\n".join(lines)
 
 
@@ -59,7 +58,7 @@ def register_lines(code, vdd, reset, clock):
             f"+ {' '.join(CODE_PINS)} vdd 0 trim_reg"]
 
 
-def transient_deck(code, tx, replica, netlist, register, register_nodesets=()):
+def transient_deck(code, tx, replica, netlist, register, solved_guesses=()):
     """The whole receiver, its antenna port, replica, clock, and trim_reg loading the code; tones by .param."""
     vdd = float(environment("SIGNOFF_VDD"))
     period = 1 / CLOCK_HZ
@@ -90,7 +89,7 @@ cbqm bbq_m 0 1p
 * every phase off and the coupling capacitors 0.1 V off their charge, for 25 ns of common-mode settling)
 .nodeset v(xdut.xlo.mq)=0 v(xdut.xlo.mqb)={vdd}
 {top_level_guesses(vdd, netlist)}
-{chr(10).join(register_nodesets)}
+{chr(10).join(solved_guesses)}
 * ngspice's default tolerance for the transients alone, for time: 1e-4 took 3.0 times as long and read
 * the TX-on gain 0.25 dB lower (27.11 against 27.37 dB; design notes, transient start states). KLU
 * takes the same timepoints as the default solver in three quarters of the time (design notes).
@@ -119,6 +118,28 @@ def register_guesses(session, register, code, vdd, folder):
         raise SystemExit("trim_reg's operating point in reset is not all zero at its outputs")
     pairs = [f"v({node})={level:.4f}" for node, level in sorted(solved.items())]
     return [f".nodeset {' '.join(pairs[start:start + 16])}" for start in range(0, len(pairs), 16)]
+
+
+def tia_guesses(session, netlist, folder):
+    """.nodeset lines for the inner nodes of both TIAs, from an operating point of one TIA alone as
+    the model bench drives it (benches/model_tia.inc), solved in session and then removed. With
+    guesses on the first stage alone, the receiver's operating point at fast fell through gmin and
+    source stepping to a transient one."""
+    path = os.path.join(folder, "tia_op.sp")
+    with open(path, "w") as handle:
+        handle.write("\n".join(["* one tia alone", f".include {environment('SIGNOFF_HEADER')}",
+                                 f".include {netlist}", f".include {ROOT}/benches/model_tia.inc", ".end", ""]))
+    session.command(f"source {path}")
+    session.command("op")
+    nodes = [name for line in session.command("display") for name in re.findall(r"^\s*(xtia\.[^.\s]+)\s*:", line)]
+    solved = {node.split(".", 1)[1]: float(session.vector(node)[0]) for node in nodes}
+    session.command("destroy all")
+    session.command("remcirc")
+    if not {"n1p", "n1m", "cms", "cmc", "pb"} <= set(solved):
+        raise SystemExit(f"the TIA's operating point names none of its inner nodes: {sorted(solved)}")
+    pairs = [f"v(xdut.{instance}.{node})={level:.4f}" for instance in ("xtia_i", "xtia_q")
+             for node, level in sorted(solved.items())]
+    return [f".nodeset {' '.join(pairs[start:start + 12])}" for start in range(0, len(pairs), 12)]
 
 
 def code_at_pins(levels, vdd):
@@ -178,11 +199,11 @@ def trusted_drop(off, on, limit=SETTLE_LIMIT_DB):
     return abs(off["gain_i"] - on["gain_i"]) if settle <= limit else None
 
 
-def run_transient(name, code, tx, replica, netlist, register, register_nodesets):
+def run_transient(name, code, tx, replica, netlist, register, solved_guesses):
     """One transient in an ngspice session of its own."""
     folder = environment("SIGNOFF_DIR")
     path = os.path.join(folder, f"{name}.sp")
-    deck = transient_deck(code, tx, replica, netlist, register, register_nodesets)
+    deck = transient_deck(code, tx, replica, netlist, register, solved_guesses)
     with open(path, "w") as handle:
         handle.write(deck)
     session = Session(path, os.path.join(folder, f"{name}.ngspice.log"))
@@ -228,10 +249,12 @@ def main():
     # trim_reg on the kit's standard cells, written once; the two transients run side by side, each in
     # a process and an ngspice of its own
     register = write_trim_reg(environment("SIGNOFF_DIR"))
-    register_nodesets = register_guesses(session, register, code, float(environment("SIGNOFF_VDD")), environment("SIGNOFF_DIR"))
+    folder = environment("SIGNOFF_DIR")
+    solved_guesses = (register_guesses(session, register, code, float(environment("SIGNOFF_VDD")), folder)
+                      + tia_guesses(session, netlist, folder))
     with ProcessPoolExecutor(2, mp_context=multiprocessing.get_context("spawn")) as pool:
-        jobs = [pool.submit(run_transient, "rx_tx_off", code, 0j, False, netlist, register, register_nodesets),
-                pool.submit(run_transient, "rx_tx_on", code, tx, True, netlist, register, register_nodesets)]
+        jobs = [pool.submit(run_transient, "rx_tx_off", code, 0j, False, netlist, register, solved_guesses),
+                pool.submit(run_transient, "rx_tx_on", code, tx, True, netlist, register, solved_guesses)]
         off, on = (job.result() for job in jobs)
     for name, figures in (("tx_off", off), ("tx_on", on)):
         read = figures["code_read"]

@@ -43,6 +43,12 @@ another deck is named.
   sweep reads `inoise_spectrum` after `setplot noise1` and checks that its frequencies are those of the
   .ac sweep. At 1.2 GHz the sweep then gives the printed NF and S11 exactly at both codes checked
   (R +6 C -22: 3.872 dB, -13.18 dB; R +23 C +5: 4.295 dB, -13.41 dB; netlists of that nf run).
+- **A second ngspice session in one process could not load the kit's MOS** ("Unknown model type
+  psp103va", then "Unable to find definition of model", in the first cut of `tests/test_fingers.py`).
+  Cause: after a second `ngSpice_Init` of the shared library in the same process, the OSDI models
+  that the start-up lines load again are not known to the parser. Fix: one session a process; the
+  test loads both netlists into one deck, and the benches already open one session each (rx's
+  transients run in processes of their own).
 
 ## Front end (balun, LNTA, bias)
 
@@ -349,6 +355,17 @@ not a test of the stuck state.
   warning). The session took any "singular matrix" line as fatal. Fix: such a line is fatal unless a
   later gmin or source stepping of the same command completes (`tests/test_ngspice_lines.py`), and
   the session's log is flushed before it raises, so that the run folder keeps what ngspice said.
+
+- **The rx bench stopped at fast on the transients' operating point** (CI run of e6acd2b, the first
+  with the fingers merged). The receiver's operating point at fast and slow_cold was already reached
+  only by gmin stepping (CI run of e95f0ac); with the merged netlist's other rounding every DC method
+  failed at fast (dynamic gmin stepping met a singular matrix at the TIA's CMFB sense node cms), and
+  ngspice fell back to a transient operating point, which the session takes as fatal. The hand-set
+  guesses covered only the TIAs' first-stage outputs. Fix: the rx bench solves one TIA alone as the
+  model bench drives it, in its front-end session, and writes every inner node of it as a first guess
+  for both TIAs. The receiver's operating point then completes directly at typical and slow, by
+  dynamic gmin stepping at fast and by true gmin stepping at slow_cold (scratch operating points on
+  the decks of that run).
 
 ## CI time
 
