@@ -50,9 +50,9 @@ TX- branches (r_s = 1). C likewise.
 
 ## Results
 
-All figures are from the CI run of commit e95f0ac (`.ci/run` in a clean clone with an empty HOME:
-`signoff run` on `signoff/canceller.toml` and on `signoff/ishcan.toml`, SIGNOFF PASS on both; 73
-minutes 52 seconds of wall time on 8 cores). The datasheet, `doc/datasheet.md`, is generated from
+All figures are from the CI run of commit d44d76b (`.ci/run` in a clean clone with an empty HOME:
+`signoff run` on `signoff/canceller.toml` and on `signoff/ishcan.toml`, SIGNOFF PASS on both; 60
+minutes 43 seconds of wall time on 8 cores). The datasheet, `doc/datasheet.md`, is generated from
 that run by `make datasheet` and holds every row at every corner with its margin. The canceller is
 simulated from its drawn layout, extracted
 with wiring capacitance; the balun, LNTA, mixer, LO generator, TIAs and bias are schematics with
@@ -63,11 +63,11 @@ typical (tt, 1.20 V, 27 C), slow (ss, 1.14 V, 85 C), slow_cold (ss, 1.14 V, -40 
 | row | limit | typical | worst corner | source |
 |---|---|---|---|---|
 | cancellation at 1.1 GHz after trim, typical | at least 25 dB | 29.7 dB | | extracted canceller |
-| cancellation, every corner, 5 mismatch samples each | at least 22 dB | 29.7 dB (least sample) | 26.8 dB (slow_cold, sample 3) | extracted canceller |
+| cancellation, every corner, 5 mismatch samples each | at least 22 dB | 29.5 dB (least sample) | 26.95 dB (slow_cold, sample 2) | extracted canceller |
 | width with at least 15 dB of cancellation | at least 15 MHz | 22.4 MHz | 22.4 MHz (typical) | extracted canceller |
 | width with at least 20 dB of cancellation (stretch, typical) | at least 10 MHz | 10.4 MHz | | extracted canceller |
 | conversion gain, antenna to baseband I, 1.21 GHz in, 1.2 GHz LO | at least 20 dB | 27.5 dB | 26.9 dB (slow) | transistors, canceller extracted, code through trim_reg |
-| gain drop with -10 dBm of leakage, trimmed | at most 1 dB | 0.04 dB | 0.19 dB (slow) | transistors, canceller extracted, code through trim_reg |
+| gain drop with -10 dBm of leakage, trimmed | at most 1 dB | 0.07 dB | 0.17 dB (slow) | transistors, canceller extracted, code through trim_reg |
 | NF of the LNTA at the trimmed codes, 1.2 GHz (.noise estimate) | at most 5.5 dB | 4.30 dB | 5.01 dB (slow) | transistors, canceller extracted |
 | power, typical | at most 24 mW | 20.5 mW | | transistors, canceller extracted, code through trim_reg |
 | S11 at 1.2 GHz, trimmed codes (stretch) | at most -10 dB | -13.2 dB | -11.3 dB (fast) | transistors, canceller extracted |
@@ -79,7 +79,7 @@ typical (tt, 1.20 V, 27 C), slow (ss, 1.14 V, 85 C), slow_cold (ss, 1.14 V, -40 
 | highest divider clock (project row) | at least 4.0 GHz | 5.25 GHz | 4.25 GHz (slow, slow_cold) | schematic |
 | TIA start-up from inputs and outputs at vdd (project row) | 1 | 1 | 1 at every corner | schematic |
 | DC loop gain of the LNTA's CMFB (project rows) | at least 30 dB | 46.9 dB | 45.9 dB (slow); 42.3 dB at ff, 85 C, 1.14 V | schematic |
-| rx transients settled: gain change between two 10 MHz periods (project row) | at most 0.05 dB | 0.014 dB | 0.036 dB (slow) | transistors, canceller extracted |
+| rx transients settled: gain change between two 10 MHz periods (project row) | at most 0.05 dB | 0.012 dB | 0.039 dB (slow) | transistors, canceller extracted |
 | antenna port: source resistance, NF of a 50 ohm load at 290 K (bench self-checks) | 50 ohm, 3.01 dB | 50.0 ohm, 3.010 dB | the same at every corner | bench |
 
 Other figures of the same run: the drawn canceller takes 0.070 mm2 (69,872 um2) and carries 7.07 pF
@@ -95,7 +95,10 @@ the TIA's start-up path disabled (start-up row at every corner), the sign bit of
 trim_reg (logic bench, 4 failures), and the C-DAC's MSB units drawn 3.47 um wide instead of 4.47 um
 (model_gain_error, 1.02 to 1.11 dB at the four corners, against 0.15 to 0.19 dB without the fault).
 One trim reading costs 0.62 to 0.70 s on the extracted canceller at typical (25 readings timed in one
-session on the netlists of a `signoff sim` run of commit 800ff8b), against 0.32 s on the schematic.
+session on the netlists of a `signoff sim` run of commit 800ff8b), against 0.32 s on the schematic;
+the benches simulate the extracted canceller with each switch's two fingers as one device of m = 2,
+which takes 0.46 s (20 readings in one session, scratch deck on the netlists of the CI run of
+57ef2ee) and reads the same figures.
 In the same clean clone after that run, `make trim CORNER=slow` found R +6 C -21 on the transistors
 in 34 readings, and `make trim CORNER=slow TARGET=model` found the same code on the model.
 
@@ -225,10 +228,11 @@ with estimated wire loads. The rx transients run at ngspice's reltol of 1e-3 for
 netlist, 1e-4 read the TX-on gain 0.25 dB lower and the TX-off gain 0.016 dB higher, so the gain drop
 is uncertain by about 0.25 dB (design notes). The TIA start-up bench starts from ngspice's transient
 operating point on purpose: with the start-up pull-downs fighting the holds no DC method converges,
-and that point is the held state the bench means. CI takes about 74 minutes on 8 cores against its
+and that point is the held state the bench means. CI took 61 minutes on 8 cores against its
 30-minute aim, because the rx bench's two 260 ns transients on the extracted canceller, with
-trim_reg on transistors, took 43 to 50 minutes a corner in that run, started after 16 minutes of the
-cancel runs (listed in `signoff/pending`; the design notes give what was tried). The model's
+trim_reg on transistors, took 36 to 42 minutes a corner in that run, started after 12 minutes of the
+cancel runs (listed in `signoff/pending`; the design notes give what was tried, and why 30 minutes
+is out of reach with these transients on 8 cores). The model's
 baseband takes the ideal 25% mixer's conversion and the
 TIA's static output range: it is meant for the trim's readings and their clip, not for the
 receiver's gain, which the rx bench measures on transistors.

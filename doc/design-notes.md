@@ -370,7 +370,7 @@ not a test of the stuck state.
 ## CI time
 
 CI aims at 30 minutes on 8 cores. The CI run of e95f0ac took 73 min 52 s (SIGNOFF PASS), of 1ef1fc0
-73 min 23 s. What was tried, with each run:
+73 min 23 s, and of d44d76b, with the fingers merged, 60 min 43 s. What was tried, with each run:
 
 | attempt | run | result |
 |---|---|---|
@@ -399,13 +399,14 @@ pairs), and trim_reg on the kit's standard cells adds 528 MOS that sit still aft
   260 ns transient the changed rounding takes other timesteps: at typical the TX-off gain read 27.511
   against 27.512 dB and the TX-on gain 27.439 against 27.469 dB, which is the transient's own
   numerical spread at reltol 1e-3 (see the reltol row).
-- **What is left.** The work is set by the eight rx transients (two a corner, each single-threaded).
-  Without trim_reg, with the fingers merged, a 20 ns piece took 57 of the 144 s of the unmerged deck
-  with trim_reg, so the transients alone would take about 17 to 21 min each, some 150 core-minutes;
-  the 24 cancel runs take about 97 core-minutes and the other benches about 40. That is at least 36
-  minutes on 8 cores before the tests, the drawing and the faults, so the 30-minute aim is out of
-  reach while rx runs its two 260 ns transients at four corners on the extracted canceller, and
-  trim_reg in them (review case D4) nearly doubles each (110 against 57 s for the merged piece).
+- **What is left.** In the CI run of d44d76b the spec runs held about 450 core-minutes of
+  single-threaded ngspice (run folders' first and last writes): the eight rx transients about 300
+  (36 to 42 min each, started after 12 min of cancel runs), the 24 cancel runs 104, lo_gen 17, nf
+  11, model 7, the rx searches, flow and the rest about 10. Without trim_reg a merged 20 ns piece
+  took 57 s against 110 s, so the transients would still hold about 160 core-minutes and the whole
+  about 300, over 38 minutes on 8 cores before the tests, the drawing and the faults (5 min). The
+  30-minute aim is out of reach on this machine while rx runs its two 260 ns transients at four
+  corners on the extracted canceller, and trim_reg in them (review case D4) nearly doubles each.
 
 ## Real-number model
 
