@@ -98,7 +98,7 @@ One trim reading costs 0.62 to 0.70 s on the extracted canceller at typical (25 
 session on the netlists of a `signoff sim` run of commit 800ff8b), against 0.32 s on the schematic;
 the benches simulate the extracted canceller with each switch's two fingers as one device of m = 2,
 which takes 0.46 s (20 readings in one session, scratch deck on the netlists of the CI run of
-57ef2ee) and reads the same figures.
+57ef2ee); at typical it reads the same .ac figures as the unmerged netlist.
 In the same clean clone after that run, `make trim CORNER=slow` found R +6 C -21 on the transistors
 in 34 readings, and `make trim CORNER=slow TARGET=model` found the same code on the model.
 
@@ -228,7 +228,7 @@ with estimated wire loads. The rx transients run at ngspice's reltol of 1e-3 for
 netlist, 1e-4 read the TX-on gain 0.25 dB lower and the TX-off gain 0.016 dB higher, so the gain drop
 is uncertain by about 0.25 dB (design notes). The TIA start-up bench starts from ngspice's transient
 operating point on purpose: with the start-up pull-downs fighting the holds no DC method converges,
-and that point is the held state the bench means. CI took 61 minutes on 8 cores against its
+and that point is the held state the bench means. CI took 61 minutes on 8 cores (67 in a second run of the same benches) against its
 30-minute aim, because the rx bench's two 260 ns transients on the extracted canceller, with
 trim_reg on transistors, took 36 to 42 minutes a corner in that run, started after 12 minutes of the
 cancel runs (listed in `signoff/pending`; the design notes give what was tried, and why 30 minutes

@@ -370,7 +370,7 @@ not a test of the stuck state.
 ## CI time
 
 CI aims at 30 minutes on 8 cores. The CI run of e95f0ac took 73 min 52 s (SIGNOFF PASS), of 1ef1fc0
-73 min 23 s, and of d44d76b, with the fingers merged, 60 min 43 s. What was tried, with each run:
+73 min 23 s, and of d44d76b, with the fingers merged, 60 min 43 s (66 min 33 s for the same benches on ccf9980). What was tried, with each run:
 
 | attempt | run | result |
 |---|---|---|
