@@ -78,7 +78,8 @@ def merge_fingers(netlist):
     """The netlist with each set of MOS fingers that share their four nets, model and sizes written
     as one device with m = their count. The drawn switches are two fingers each, which the extraction
     writes as two devices; the two halves of a finger pair have drain and source swapped, so the
-    diffusion values are swapped with them. Returns the text and the counts of devices before and after."""
+    diffusion values are swapped with them. A device line that does not parse, or that a + line
+    continues, stays where it is. Returns the text and the counts of devices before and after."""
     lines, groups, inside, before, after = [], {}, False, 0, 0
 
     def close():
@@ -88,15 +89,17 @@ def merge_fingers(netlist):
         after += len(groups)
         groups.clear()
 
-    for line in netlist.splitlines():
+    text_lines = netlist.splitlines()
+    for index, line in enumerate(text_lines):
         fields = line.split()
+        continued = index + 1 < len(text_lines) and text_lines[index + 1].startswith("+")
         if fields and fields[0].lower() == ".subckt":
             inside = True
         elif fields and fields[0].lower() == ".ends":
             close()
             inside = False
         parameters = dict(field.split("=", 1) for field in fields[6:] if field.count("=") == 1)
-        if not (inside and len(fields) >= 6 and fields[0][0] in "xX" and MOS_MODELS.match(fields[5])
+        if not (inside and not continued and len(fields) >= 6 and fields[0][0] in "xX" and MOS_MODELS.match(fields[5])
                 and len(parameters) == len(fields) - 6):
             lines.append(line)
             continue

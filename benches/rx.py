@@ -98,6 +98,22 @@ cbqm bbq_m 0 1p
 """
 
 
+def solved_nodes(session, path, pattern):
+    """{node: volts} of the nodes that match pattern, from an operating point of the deck at path
+    solved in session; the deck is then removed again."""
+    session.command(f"source {path}")
+    session.command("op")
+    nodes = [name for line in session.command("display") for name in re.findall(rf"^\s*({pattern})\s*:", line)]
+    solved = {node: float(session.vector(node)[0]) for node in nodes}
+    session.command("destroy all")
+    session.command("remcirc")
+    return solved
+
+
+def nodeset_lines(pairs, per_line):
+    return [f".nodeset {' '.join(pairs[start:start + per_line])}" for start in range(0, len(pairs), per_line)]
+
+
 def register_guesses(session, register, code, vdd, folder):
     """.nodeset lines for every node of trim_reg held in reset, from an operating point of the register
     alone in session (then removed). Its flip-flops in reset leave nodes between two off devices, where
@@ -108,16 +124,10 @@ def register_guesses(session, register, code, vdd, folder):
             "* trim_reg held in reset", f".include {environment('SIGNOFF_HEADER')}", *register,
             f"vsup vdd 0 {vdd}", *register_lines(code, vdd, 0, 0),
             *(f"c{pin} {pin} 0 10f" for pin in CODE_PINS), ".end", ""]))
-    session.command(f"source {path}")
-    session.command("op")
-    nodes = [name for line in session.command("display") for name in re.findall(r"^\s*(xtrim\.\S+|[rc]_[sb]\d?)\s*:", line)]
-    solved = {node: float(session.vector(node)[0]) for node in nodes}
-    session.command("destroy all")
-    session.command("remcirc")
+    solved = solved_nodes(session, path, r"xtrim\.\S+|[rc]_[sb]\d?")
     if not any(node.startswith("xtrim.") for node in solved) or any(abs(solved.get(pin, vdd)) > 0.1 * vdd for pin in CODE_PINS):
         raise SystemExit("trim_reg's operating point in reset is not all zero at its outputs")
-    pairs = [f"v({node})={level:.4f}" for node, level in sorted(solved.items())]
-    return [f".nodeset {' '.join(pairs[start:start + 16])}" for start in range(0, len(pairs), 16)]
+    return nodeset_lines([f"v({node})={level:.4f}" for node, level in sorted(solved.items())], 16)
 
 
 def tia_guesses(session, netlist, folder):
@@ -129,17 +139,11 @@ def tia_guesses(session, netlist, folder):
     with open(path, "w") as handle:
         handle.write("\n".join(["* one tia alone", f".include {environment('SIGNOFF_HEADER')}",
                                  f".include {netlist}", f".include {ROOT}/benches/model_tia.inc", ".end", ""]))
-    session.command(f"source {path}")
-    session.command("op")
-    nodes = [name for line in session.command("display") for name in re.findall(r"^\s*(xtia\.[^.\s]+)\s*:", line)]
-    solved = {node.split(".", 1)[1]: float(session.vector(node)[0]) for node in nodes}
-    session.command("destroy all")
-    session.command("remcirc")
+    solved = {node.split(".", 1)[1]: level for node, level in solved_nodes(session, path, r"xtia\.[^.\s]+").items()}
     if not {"n1p", "n1m", "cms", "cmc", "pb"} <= set(solved):
         raise SystemExit(f"the TIA's operating point names none of its inner nodes: {sorted(solved)}")
-    pairs = [f"v(xdut.{instance}.{node})={level:.4f}" for instance in ("xtia_i", "xtia_q")
-             for node, level in sorted(solved.items())]
-    return [f".nodeset {' '.join(pairs[start:start + 12])}" for start in range(0, len(pairs), 12)]
+    return nodeset_lines([f"v(xdut.{instance}.{node})={level:.4f}" for instance in ("xtia_i", "xtia_q")
+                          for node, level in sorted(solved.items())], 12)
 
 
 def code_at_pins(levels, vdd):
@@ -233,7 +237,8 @@ def run_transient(name, code, tx, replica, netlist, register, solved_guesses):
 
 def main():
     session, target = open_front_end("rx")
-    netlist = pathlib.Path(environment("SIGNOFF_DIR")) / MERGED_NETLIST
+    folder = environment("SIGNOFF_DIR")
+    netlist = pathlib.Path(folder) / MERGED_NETLIST
     _, zero_gain = reflection(session, target, (0, 0))
     print(f"ac_gain_code0_db = {20 * math.log10(zero_gain):.3f}")
     chosen = None
@@ -248,8 +253,7 @@ def main():
 
     # trim_reg on the kit's standard cells, written once; the two transients run side by side, each in
     # a process and an ngspice of its own
-    register = write_trim_reg(environment("SIGNOFF_DIR"))
-    folder = environment("SIGNOFF_DIR")
+    register = write_trim_reg(folder)
     solved_guesses = (register_guesses(session, register, code, float(environment("SIGNOFF_VDD")), folder)
                       + tia_guesses(session, netlist, folder))
     with ProcessPoolExecutor(2, mp_context=multiprocessing.get_context("spawn")) as pool:

@@ -36,6 +36,13 @@ def test_an_unparsed_device_line_is_left_alone():
     assert (before, after) == (6, 5) and "$ note" in merged
 
 
+def test_a_continued_device_line_stays_with_its_continuation():
+    text = FINGERS.replace("pre_layout=0\nX3", "\n+ pre_layout=0\nX3", 1)
+    merged, before, after = frontend.merge_fingers(text)
+    assert (before, after) == (6, 5)
+    assert "X0 inner g rfp gnd sg13_lv_nmos ad=0.76p pd=4.38u as=1.36p ps=8.68u w=4u l=0.13u \n+ pre_layout=0" in merged
+
+
 DECK = """* fingers against their merged device, side by side
 .lib {models}/cornerMOSlv.lib mos_tt
 {fingers}
