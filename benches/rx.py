@@ -7,12 +7,13 @@ import os
 import pathlib
 import re
 import sys
+import time as time_module
 from concurrent.futures import ProcessPoolExecutor
 
 import numpy as np
 
 from frontend import MERGED_NETLIST, ROOT, canceller_guesses, check_guesses, environment, open_front_end, reflection, trim_at_phases
-from rtl.netlist import write_trim_reg
+from rtl.netlist import compile_cosim, cosim_lines, write_trim_reg
 from trim.ngspice import Session
 from trim.search import code_of
 from trim.spice_target import SOURCES, pins
@@ -24,7 +25,10 @@ CLOCK_START = 12 / CLOCK_HZ  # 5 ns: the clock waits until the leakage has cross
 SETTLE, STEP = 60e-9, 10e-12  # 10 ns time constant of the baseband after the clock starts (13 ns at slow)
 PERIODS = 2  # whole 10 MHz periods after the settling time, 120 LO cycles each
 STOP = SETTLE + PERIODS / BASEBAND_HZ
-SETTLE_LIMIT_DB = 0.05  # largest period-to-period difference of a gain that the drop may rest on
+LOAD_CHECK = 4e-9  # trim_reg loaded at 2 ns, its outputs settled after the bridges' 100 ps edges
+SETTLE_LIMIT_DB = 0.05
+# time-step control of each transient, from the tenfold test (design notes, gain-drop convergence)
+STEP_CONTROL = {"tx_off": {"reltol": 1e-3}, "tx_on": {"reltol": 1e-4}}  # largest period-to-period difference of a gain that the drop may rest on
 CODE_PINS = ["r_s", "r_b4", "r_b3", "r_b2", "r_b1", "r_b0", "c_s", "c_b4", "c_b3", "c_b2", "c_b1", "c_b0"]
 
 
@@ -49,17 +53,31 @@ def top_level_guesses(vdd, netlist):
     return "\n".join(lines)
 
 
-def register_lines(code, vdd, reset, clock):
-    """The code sources, trim_reg's reset, clock and load, and its instance driving the code pins."""
+def register_sources(code, vdd, reset, clock):
+    """The code sources and trim_reg's reset, clock and load, on the nodes that cosim_lines bridges."""
     levels = pins(code, vdd)
     return [*(f"{source} {pin}_in 0 dc {levels[source]:g}" for source, pin in zip(SOURCES, CODE_PINS)),
-            f"vtrst trst_n 0 {reset}", f"vtclk tclk 0 {clock}", f"vtload tload 0 {vdd}",
-            f"xtrim tclk trst_n tload {' '.join(f'{pin}_in' for pin in CODE_PINS)}",
-            f"+ {' '.join(CODE_PINS)} vdd 0 trim_reg"]
+            f"vtrst trst_n 0 {reset}", f"vtclk tclk 0 {clock}", f"vtload tload 0 {vdd}"]
 
 
-def transient_deck(code, tx, replica, netlist, register, solved_guesses=()):
-    """The whole receiver, its antenna port, replica, clock, and trim_reg loading the code; tones by .param."""
+def register_lines(code, vdd, image):
+    """trim_reg as gate-level logic in d_cosim (image), held in reset to 1 ns and loaded at 2 ns; its
+    outputs are the canceller's pins. d_cosim holds its outputs low at time zero, so the operating
+    point is at codes zero, as in reset."""
+    return [*register_sources(code, vdd, f"pwl(0 0 1n 0 1.1n {vdd})", f"pwl(0 0 2n 0 2.1n {vdd})"),
+            *cosim_lines(image, ["tclk", "trst_n", "tload", *(f"{pin}_in" for pin in CODE_PINS)], CODE_PINS, vdd)]
+
+
+def codes_zero_lines(vdd):
+    """The canceller's pins held at codes zero: the register's state at the operating point, for the
+    copy of the deck on which the first guesses are checked (d_cosim may run one analysis a process)."""
+    return [f"vpin_{pin} {pin} 0 0" for pin in CODE_PINS]
+
+
+def transient_deck(code, tx, replica, netlist, register, solved_guesses=(), control=None):
+    """The whole receiver, its antenna port, replica, clock, and register, the lines that drive the
+    canceller's pins; tones by .param. control holds the time-step control (reltol, and tmax if set)."""
+    control = control or STEP_CONTROL["tx_on" if replica else "tx_off"]
     vdd = float(environment("SIGNOFF_VDD"))
     period = 1 / CLOCK_HZ
     return f"""* rx transient at {environment('SIGNOFF_CORNER')}
@@ -67,7 +85,6 @@ def transient_deck(code, tx, replica, netlist, register, solved_guesses=()):
 .include {netlist}
 .include {ROOT}/cells/ishcan.spice
 .include {ROOT}/benches/antenna.inc
-{chr(10).join(register)}
 .param des_amp={DESIRED_EMF:.9g} tx_amp={abs(tx):.9g} tx_deg={math.degrees(np.angle(tx)):.9g} rep_amp={0.89 if replica else 0}
 vsup vdd 0 {vdd}
 iref vdd iref 20u
@@ -76,8 +93,7 @@ vckm ckm0 0 pulse({vdd} 0 {CLOCK_START:.6g} 20p 20p {period / 2 - 20e-12:.6g} {p
 rckp ckp0 ckp 50 noisy=0
 rckm ckm0 ckm 50 noisy=0
 
-* trim_reg held in reset (codes zero) through the operating point, released at 1 ns, loads at 2 ns
-{chr(10).join(register_lines(code, vdd, f"pwl(0 0 1n 0 1.1n {vdd})", f"pwl(0 0 2n 0 2.1n {vdd})"))}
+{chr(10).join(register)}
 
 xdut vdd 0 rfin txp txm ckp ckm iref {" ".join(CODE_PINS)} bbi_p bbi_m bbq_p bbq_m ishcan
 cbip bbi_p 0 1p
@@ -90,10 +106,7 @@ cbqm bbq_m 0 1p
 .nodeset v(xdut.xlo.mq)=0 v(xdut.xlo.mqb)={vdd}
 {top_level_guesses(vdd, netlist)}
 {chr(10).join(solved_guesses)}
-* ngspice's default tolerance for the transients alone, for time: 1e-4 took 3.0 times as long and read
-* the TX-on gain 0.25 dB lower (27.11 against 27.37 dB; design notes, transient start states). KLU
-* takes the same timepoints as the default solver in three quarters of the time (design notes).
-.option reltol=1e-3 klu
+.option reltol={control["reltol"]:g} klu
 .end
 """
 
@@ -112,22 +125,6 @@ def solved_nodes(session, path, pattern):
 
 def nodeset_lines(pairs, per_line):
     return [f".nodeset {' '.join(pairs[start:start + per_line])}" for start in range(0, len(pairs), per_line)]
-
-
-def register_guesses(session, register, code, vdd, folder):
-    """.nodeset lines for every node of trim_reg held in reset, from an operating point of the register
-    alone in session (then removed). Its flip-flops in reset leave nodes between two off devices, where
-    the whole receiver's operating point otherwise fell back to source stepping (two minutes an op)."""
-    path = os.path.join(folder, "trim_reg_op.sp")
-    with open(path, "w") as handle:
-        handle.write("\n".join([
-            "* trim_reg held in reset", f".include {environment('SIGNOFF_HEADER')}", *register,
-            f"vsup vdd 0 {vdd}", *register_lines(code, vdd, 0, 0),
-            *(f"c{pin} {pin} 0 10f" for pin in CODE_PINS), ".end", ""]))
-    solved = solved_nodes(session, path, r"xtrim\.\S+|[rc]_[sb]\d?")
-    if not any(node.startswith("xtrim.") for node in solved) or any(abs(solved.get(pin, vdd)) > 0.1 * vdd for pin in CODE_PINS):
-        raise SystemExit("trim_reg's operating point in reset is not all zero at its outputs")
-    return nodeset_lines([f"v({node})={level:.4f}" for node, level in sorted(solved.items())], 16)
 
 
 def tia_guesses(session, netlist, folder):
@@ -203,41 +200,120 @@ def trusted_drop(off, on, limit=SETTLE_LIMIT_DB):
     return abs(off["gain_i"] - on["gain_i"]) if settle <= limit else None
 
 
-def run_transient(name, code, tx, replica, netlist, register, solved_guesses):
-    """One transient in an ngspice session of its own."""
+VVP_COMPLAINT = re.compile(r"(?i)vvp|icarus|can not be reused|unable|no such file|error")
+
+
+def start_register(session, stderr_path, code, vdd, until=STOP, stop=LOAD_CHECK):
+    """Run the transient to stop, then stop the bench unless trim_reg has loaded code onto the
+    canceller's pins: libvvp runs once in a process and writes its complaints to the process's
+    stderr, not to the session, so a register that failed to load shows only there and at the pins."""
+    session.command(f"stop when time > {stop:g}")
+    session.command(f"tran {STEP:g} {until:g} 0 {2 * STEP:g}")
+    complaints = [line for line in pathlib.Path(stderr_path).read_text(errors="replace").splitlines()
+                  if VVP_COMPLAINT.search(line)]
+    if complaints:
+        raise SystemExit(f"trim_reg in d_cosim: {complaints[0]}")
+    time = session.vector("time")
+    if not time[-1] >= stop:
+        raise SystemExit(f"the transient stopped at {time[-1]:g} s, before the register's check at {stop:g} s")
+    try:
+        read = code_at_pins([float(session.vector(pin)[-1]) for pin in CODE_PINS], vdd)
+    except ValueError as error:
+        raise SystemExit(f"trim_reg's outputs at {stop * 1e9:g} ns: {error}") from None
+    if read != tuple(code):
+        raise SystemExit(f"trim_reg put R {read[0]:+d} C {read[1]:+d} on the canceller's pins at {stop * 1e9:g} ns, "
+                         f"not R {code[0]:+d} C {code[1]:+d}")
+    if not any("override trtol" in line.lower() for line in session.lines):
+        raise SystemExit("ngspice did not report trtol restored to 7 (set xtrtol=7) in the register's transient")
+    return read
+
+
+def run_transient(name, code, tx, replica, netlist, register, solved_guesses, control=None, stop=None):
+    """One transient in a process and an ngspice session of its own, trim_reg checked at LOAD_CHECK
+    before the run goes on; stop shortens the run for the convergence test."""
     folder = environment("SIGNOFF_DIR")
+    vdd = float(environment("SIGNOFF_VDD"))
     path = os.path.join(folder, f"{name}.sp")
-    deck = transient_deck(code, tx, replica, netlist, register, solved_guesses)
+    deck = transient_deck(code, tx, replica, netlist, register, solved_guesses, control)
+    stop = STOP if stop is None else stop
     with open(path, "w") as handle:
         handle.write(deck)
+    stderr_path = os.path.join(folder, f"{name}.stderr.log")
+    os.dup2(os.open(stderr_path, os.O_WRONLY | os.O_CREAT | os.O_TRUNC), 2)
+    started = time_module.monotonic()
     session = Session(path, os.path.join(folder, f"{name}.ngspice.log"))
-    check_guesses(session, deck)
+    session.command("set xtrtol=7")
     session.command(f"save bbi_p bbi_m bbq_p bbq_m xdut.rfp i(vsup) {' '.join(CODE_PINS)}")
-    session.command(f"tran {STEP:g} {STOP:g} 0 {2 * STEP:g}")
+    loaded = start_register(session, stderr_path, code, vdd, stop)
+    session.command("delete all")
+    session.command("resume")
     time = session.vector("time")
+    if not time[-1] >= stop * (1 - 1e-9):
+        raise SystemExit(f"{name}: the transient ended at {time[-1]:g} s, not {stop:g} s")
     baseband_i = session.vector("bbi_p") - session.vector("bbi_m")
     baseband_q = session.vector("bbq_p") - session.vector("bbq_m")
     reference = DESIRED_EMF / 2
-    periods = period_gains(time, baseband_i, BASEBAND_HZ, SETTLE, reference)
+    periods = round((stop - SETTLE) * BASEBAND_HZ)
+    gains = period_gains(time, baseband_i, BASEBAND_HZ, SETTLE, reference, periods)
     figures = {
-        "gain_i": 20 * math.log10(abs(tone(time, baseband_i, BASEBAND_HZ, SETTLE, STOP)) / reference),
-        "gain_q": 20 * math.log10(abs(tone(time, baseband_q, BASEBAND_HZ, SETTLE, STOP)) / reference),
-        "gain_period1": periods[0],
-        "gain_period2": periods[1],
-        "gain_period_diff": periods[1] - periods[0],
-        "rfp_1g1_mv": 1e3 * abs(tone(time, session.vector("xdut.rfp"), 1.1e9, SETTLE, STOP)),
-        "residual_100m_mv": 1e3 * abs(tone(time, baseband_i, 100e6, SETTLE, STOP)),
-        "power_mw": -1e3 * float(environment("SIGNOFF_VDD")) * mean(time, session.vector("i(vsup)"), SETTLE, STOP),
-        "code_read": code_at_pins([float(np.interp(SETTLE, time, session.vector(pin))) for pin in CODE_PINS],
-                                  float(environment("SIGNOFF_VDD"))),
+        "gain_i": 20 * math.log10(abs(tone(time, baseband_i, BASEBAND_HZ, SETTLE, stop)) / reference),
+        "gain_q": 20 * math.log10(abs(tone(time, baseband_q, BASEBAND_HZ, SETTLE, stop)) / reference),
+        "gain_periods": gains,
+        "gain_period_diff": gains[1] - gains[0] if periods > 1 else math.nan,
+        "rfp_1g1_mv": 1e3 * abs(tone(time, session.vector("xdut.rfp"), 1.1e9, SETTLE, stop)),
+        "residual_100m_mv": 1e3 * abs(tone(time, baseband_i, 100e6, SETTLE, stop)),
+        "power_mw": -1e3 * vdd * mean(time, session.vector("i(vsup)"), SETTLE, stop),
+        "code_loaded": loaded,
+        "code_read": code_at_pins([float(np.interp(SETTLE, time, session.vector(pin))) for pin in CODE_PINS], vdd),
+        "timepoints": len(time),
+        "seconds": time_module.monotonic() - started,
     }
     session.command("destroy all")
     return figures
 
 
+def check_copy(session, code, netlist, solved_guesses, folder):
+    """Check the first guesses on a copy of the TX-off deck with the canceller's pins held at codes
+    zero in place of the register, loaded into session and removed again."""
+    path = os.path.join(folder, "rx_guesses.sp")
+    deck = transient_deck(code, 0j, False, netlist, codes_zero_lines(float(environment("SIGNOFF_VDD"))), solved_guesses)
+    pathlib.Path(path).write_text(deck)
+    session.command(f"source {path}")
+    check_guesses(session, deck)
+    session.command("remcirc")
+
+
+def tighter(control):
+    """The step control tenfold tighter."""
+    return {**control, "reltol": control["reltol"] / 10}
+
+
+def convergence(code, tx, netlist, register, solved_guesses):
+    """Both transients over the settling time and one 10 MHz period, at the bench's step control and
+    tenfold tighter, four processes side by side; prints each gain and the moves."""
+    stop = SETTLE + 1 / BASEBAND_HZ
+    runs = {(name, tight): (name, code, tx if name == "tx_on" else 0j, name == "tx_on", netlist, register,
+                            solved_guesses, tighter(STEP_CONTROL[name]) if tight else STEP_CONTROL[name], stop)
+            for name in ("tx_off", "tx_on") for tight in (False, True)}
+    with ProcessPoolExecutor(4, mp_context=multiprocessing.get_context("spawn")) as pool:
+        jobs = {key: pool.submit(run_transient, f"rx_{key[0]}{'_tight' if key[1] else ''}", *arguments[1:])
+                for key, arguments in runs.items()}
+        results = {key: job.result() for key, job in jobs.items()}
+    for (name, tight), figures in sorted(results.items()):
+        control = runs[(name, tight)][7]
+        print(f"{name} at reltol {control['reltol']:g}: gain I {figures['gain_i']:.4f} dB, "
+              f"{figures['timepoints']} timepoints, {figures['seconds']:.0f} s of ngspice")
+    for name in ("tx_off", "tx_on"):
+        print(f"tenfold_move_{name}_db = {results[(name, True)]['gain_i'] - results[(name, False)]['gain_i']:.4f}")
+    drop = results[("tx_off", False)]["gain_i"] - results[("tx_on", False)]["gain_i"]
+    drop_tight = results[("tx_off", True)]["gain_i"] - results[("tx_on", True)]["gain_i"]
+    print(f"gain_diff_db = {drop:.4f} at the bench's control, {drop_tight:.4f} tenfold tighter")
+
+
 def main():
     session, target = open_front_end("rx")
     folder = environment("SIGNOFF_DIR")
+    vdd = float(environment("SIGNOFF_VDD"))
     netlist = pathlib.Path(folder) / MERGED_NETLIST
     _, zero_gain = reflection(session, target, (0, 0))
     print(f"ac_gain_code0_db = {20 * math.log10(zero_gain):.3f}")
@@ -251,27 +327,37 @@ def main():
     _, phase, tx, code = chosen
     print(f"transients at code R {code[0]:+d} C {code[1]:+d} (leakage at {phase} deg), the lowest .ac gain")
 
-    # trim_reg on the kit's standard cells, written once; the two transients run side by side, each in
-    # a process and an ngspice of its own
-    register = write_trim_reg(folder)
-    solved_guesses = (register_guesses(session, register, code, float(environment("SIGNOFF_VDD")), folder)
-                      + tia_guesses(session, netlist, folder))
+    # trim_reg synthesised for the kit's cells and run as gate-level logic in d_cosim; the guesses are
+    # checked here on a copy without it, since libvvp runs one analysis a process
+    write_trim_reg(folder)
+    register = register_lines(code, vdd, compile_cosim(folder))
+    solved_guesses = tia_guesses(session, netlist, folder)
+    check_copy(session, code, netlist, solved_guesses, folder)
+    if "--convergence" in sys.argv[1:]:
+        convergence(code, tx, netlist, register, solved_guesses)
+        return
+
+    # the two transients side by side, each in a process and an ngspice of its own
     with ProcessPoolExecutor(2, mp_context=multiprocessing.get_context("spawn")) as pool:
         jobs = [pool.submit(run_transient, "rx_tx_off", code, 0j, False, netlist, register, solved_guesses),
                 pool.submit(run_transient, "rx_tx_on", code, tx, True, netlist, register, solved_guesses)]
         off, on = (job.result() for job in jobs)
     for name, figures in (("tx_off", off), ("tx_on", on)):
-        read = figures["code_read"]
-        print(f"{name}: code at the canceller's pins through trim_reg at {SETTLE * 1e9:.0f} ns: R {read[0]:+d} C {read[1]:+d}")
+        loaded, read = figures["code_loaded"], figures["code_read"]
+        print(f"{name}: code at the canceller's pins through trim_reg at {LOAD_CHECK * 1e9:.0f} ns: R {loaded[0]:+d} "
+              f"C {loaded[1]:+d}; at {SETTLE * 1e9:.0f} ns: R {read[0]:+d} C {read[1]:+d}")
         if read != tuple(code):
             raise SystemExit(f"trim_reg put R {read[0]:+d} C {read[1]:+d} on the canceller's pins, not R {code[0]:+d} C {code[1]:+d}")
+        print(f"{name}: reltol {STEP_CONTROL[name]['reltol']:g}, {figures['timepoints']} timepoints, "
+              f"{figures['seconds']:.0f} s of ngspice")
     print(f"trim_reg_code_r = {code[0]}")
     print(f"trim_reg_code_c = {code[1]}")
     for name, figures in (("tx_off", off), ("tx_on", on)):
         print(f"{name}: gain I {figures['gain_i']:.3f} dB, Q {figures['gain_q']:.3f} dB, 1.1 GHz at rfp "
               f"{figures['rfp_1g1_mv']:.3f} mV, 100 MHz at bbi {figures['residual_100m_mv']:.3f} mV, {figures['power_mw']:.3f} mW")
-        for key in ("gain_period1", "gain_period2", "gain_period_diff"):
-            print(f"{key}_{name}_db = {figures[key]:.4f}")
+        for index, gain in enumerate(figures["gain_periods"], 1):
+            print(f"gain_period{index}_{name}_db = {gain:.4f}")
+        print(f"gain_period_diff_{name}_db = {figures['gain_period_diff']:.4f}")
     print(f"gain_settle_db = {max(abs(off['gain_period_diff']), abs(on['gain_period_diff'])):.4f}")
     print(f"conv_gain_db = {off['gain_i']:.3f}")
     print(f"conv_gain_q_db = {off['gain_q']:.3f}")
@@ -283,6 +369,7 @@ def main():
               file=sys.stderr)
     else:
         print(f"gain_drop_db = {drop:.4f}")
+        print(f"gain_diff_db = {off['gain_i'] - on['gain_i']:.4f}")
 
 
 if __name__ == "__main__":

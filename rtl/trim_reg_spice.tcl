@@ -1,5 +1,6 @@
-# trim_reg on the kit's standard cells, as a spice subcircuit with VDD and VSS ports
-# yosys -c rtl/trim_reg_spice.tcl; env: PDK_ROOT, TRIM_REG_SPICE (the file to write)
+# trim_reg on the kit's standard cells: a spice subcircuit with VDD and VSS ports, and the same
+# netlist as gate-level verilog for the cells' own models
+# yosys -c rtl/trim_reg_spice.tcl; env: PDK_ROOT, TRIM_REG_SPICE and TRIM_REG_VERILOG (the files to write)
 yosys -import
 set here [file dirname [file normalize [info script]]]
 set cells $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
@@ -14,6 +15,7 @@ opt_clean
 hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO
 yosys rename -enumerate -pattern u% t:sg13g2_*
 yosys rename -enumerate -pattern n% w:*\$*
+write_verilog -noattr $::env(TRIM_REG_VERILOG)
 
 # blackboxes with the kit's pin order, from its spice
 set stubs [open $out.stubs.v w]
