@@ -2,6 +2,7 @@
 
 import math
 import os
+import time
 
 import numpy as np
 
@@ -39,7 +40,10 @@ def width(frequencies, cancellation, floor):
 
 
 def main():
+    started = time.monotonic()
     session, target = open_front_end("cancel")
+    # a mismatch sample (signoff sets a seed) skips the width sweeps: no row reads a sample's width
+    sample = bool(os.environ.get("SIGNOFF_SEED"))
 
     # bench self-check: the coupling network's group delay at 1.1 GHz
     target.set_sources(tx=1, replica=False)
@@ -77,33 +81,37 @@ def main():
         cancel = 20 * math.log10(x_off / result.residual)
         code0 = 20 * math.log10(x_zero / result.residual)
 
-        target.set_code(code)
-        x_off_sweep = np.abs(target.output(frequencies[0], frequencies[-1], POINTS))
-        target.set_sources(tx=tx, replica=True)
-        x_trim_sweep = np.abs(target.output(frequencies[0], frequencies[-1], POINTS))
-        sweep = 20 * np.log10(x_off_sweep / x_trim_sweep)
-        width15, width20 = width(frequencies, sweep, 15) / 1e6, width(frequencies, sweep, 20) / 1e6
-
         print(f"case {number}: {fraction:.1f} FS (Norton {abs(current) / full_scale:.3f} FS), EMF at "
               f"{emf_phase_deg(emf, REPLICA_EMF):.1f} deg: code R {code[0]:+d} C {code[1]:+d}, angle "
               f"{math.degrees(math.atan2(code[1], code[0])):.1f} deg, cancellation {cancel:.2f} dB "
-              f"({code0:.2f} dB against codes zero), width {width15:.2f} MHz at 15 dB, {width20:.2f} MHz at 20 dB, "
-              f"{result.readings} readings")
+              f"({code0:.2f} dB against codes zero), {result.readings} readings")
+        if not sample:
+            target.set_code(code)
+            x_off_sweep = np.abs(target.output(frequencies[0], frequencies[-1], POINTS))
+            target.set_sources(tx=tx, replica=True)
+            x_trim_sweep = np.abs(target.output(frequencies[0], frequencies[-1], POINTS))
+            sweep = 20 * np.log10(x_off_sweep / x_trim_sweep)
+            width15, width20 = width(frequencies, sweep, 15) / 1e6, width(frequencies, sweep, 20) / 1e6
+            print(f"  width {width15:.2f} MHz at 15 dB, {width20:.2f} MHz at 20 dB")
+            worst["width15"] = min(worst["width15"], width15)
+            worst["width20"] = min(worst["width20"], width20)
+            sweeps += [(number, fraction, phase, hz, db) for hz, db in zip(frequencies, sweep)]
+            codes.append((number, fraction, phase, code[0], code[1], cancel, width15, width20, result.readings))
         for other, value in sorted(result.neighbours.items()):
             print(f"  neighbour R {other[0]:+d} C {other[1]:+d}: {20 * math.log10(x_off / value):.2f} dB")
         worst["cancel"] = min(worst["cancel"], cancel)
         worst["code0"] = min(worst["code0"], code0)
-        worst["width15"] = min(worst["width15"], width15)
-        worst["width20"] = min(worst["width20"], width20)
         worst["readings"] = max(worst["readings"], result.readings)
-        sweeps += [(number, fraction, phase, hz, db) for hz, db in zip(frequencies, sweep)]
-        codes.append((number, fraction, phase, code[0], code[1], cancel, width15, width20, result.readings))
 
     print(f"cancel_db = {worst['cancel']:.3f}")
     print(f"cancel_code0_db = {worst['code0']:.3f}")
+    print(f"readings_max = {worst['readings']}")
+    print(f"ngspice time: {time.monotonic() - started:.0f} s")
+    if sample:
+        print(f"width sweeps not run: mismatch sample {os.environ['SIGNOFF_SEED']}, whose width no row reads")
+        return
     print(f"width15_mhz = {worst['width15']:.3f}")
     print(f"width20_mhz = {worst['width20']:.3f}")
-    print(f"readings_max = {worst['readings']}")
 
     # curves for the datasheet
     folder = os.environ["SIGNOFF_DIR"]

@@ -1,10 +1,15 @@
 """trim_reg on the kit's standard cells for ngspice: Yosys's netlist written into a run folder, and
-the lines that include it. Run alone, it resets and loads the register on transistors."""
+the lines that include it, or the same netlist as gate-level logic for d_cosim. Run alone, it loads,
+resets and loads a set of codes into the register on transistors."""
 
+import math
 import os
 import re
 import subprocess
 import sys
+import time
+
+import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SCRIPT = os.path.join(ROOT, "rtl", "trim_reg_spice.tcl")
@@ -77,20 +82,87 @@ def cosim_lines(image, inputs, outputs, vdd, edge=100e-12):
             f".model trim_dac dac_bridge(out_low=0 out_high={vdd:g} t_rise={edge:g} t_fall={edge:g})"]
 
 
+BITS = 12
+PERIOD, FIRST_CODE_EDGE = 20e-9, 50e-9
+ONES_AT, RESET_AT = 19e-9, 44e-9
+# each bit alone high, then each complement, MSB first
+CODES = [1 << bit for bit in range(BITS - 1, -1, -1)] + [~(1 << bit) & (1 << BITS) - 1 for bit in range(BITS - 1, -1, -1)]
+
+
+def code_sources(codes, vdd, edge=0.2e-9):
+    """code_in sources: all ones through the reset, then code k from 10 ns before its clock edge
+    (FIRST_CODE_EDGE + k PERIOD) to 10 ns after it."""
+    lines = []
+    for bit in range(BITS - 1, -1, -1):
+        points, level = [(0.0, vdd)], vdd
+        for index, code in enumerate(codes):
+            new = vdd if code >> bit & 1 else 0.0
+            if new != level:
+                start = FIRST_CODE_EDGE + (index - 0.5) * PERIOD
+                points += [(start, level), (start + edge, new)]
+                level = new
+        lines.append(f"vi{bit} ci{bit} 0 pwl({' '.join(f'{time:.4g} {value:g}' for time, value in points)})")
+    return lines
+
+
+def sample_times(count):
+    """When each loaded code is read: 15 ns after its clock edge, 5 ns before the next."""
+    return [FIRST_CODE_EDGE + index * PERIOD + 15e-9 for index in range(count)]
+
+
+def wrong_bits(levels, expected, vdd):
+    """Bits of one reading (levels MSB first) that differ from expected; a level within 30% of vdd
+    of the midpoint counts as wrong. A reading of the wrong width or a level that is not finite raises."""
+    if len(levels) != BITS:
+        raise ValueError(f"{len(levels)} levels, not {BITS}")
+    if not all(math.isfinite(level) for level in levels):
+        raise ValueError("a level is not finite")
+    wrong = 0
+    for index, level in enumerate(levels):
+        want = expected >> (BITS - 1 - index) & 1
+        wrong += abs(level - vdd / 2) < 0.3 * vdd or (level > vdd / 2) != want
+    return wrong
+
+
 def main():
-    """The transient deck with the netlist and the corner's models included; prints its figures."""
-    folder = os.environ.get("SIGNOFF_DIR", ".")
+    """Loads all ones, resets across a clock edge, then loads CODES, on transistors at the corner that
+    signoff gives; prints the wrong bits of each step and their sum."""
+    sys.path.insert(0, ROOT)
+    from trim.ngspice import Session
+
+    folder = os.environ["SIGNOFF_DIR"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
     includes = write_trim_reg(folder)
     with open(TRANSIENT) as handle:
         title, body = handle.read().split("\n", 1)
     deck = os.path.join(folder, "trim_reg_tran.sp")
     with open(deck, "w") as handle:
-        handle.write("\n".join([title, f".include {os.environ['SIGNOFF_HEADER']}", *includes, body]))
-    run = subprocess.run(["ngspice", "-b", deck], capture_output=True, text=True, cwd=folder)
-    sys.stdout.write(run.stdout)
-    sys.stderr.write(run.stderr)
-    if run.returncode or "error" in run.stdout.lower():
-        sys.exit("the trim_reg transient failed")
+        handle.write("\n".join([title, f".include {os.environ['SIGNOFF_HEADER']}", *includes,
+                                *code_sources(CODES, vdd), body.replace("{vdd}", f"{vdd:g}")]))
+    started = time.monotonic()
+    session = Session(deck, os.path.join(folder, "trim_reg_tran.ngspice.log"))
+    outputs = [f"q{bit}" for bit in range(BITS - 1, -1, -1)]
+    session.command(f"save {' '.join(outputs)}")
+    stop = sample_times(len(CODES))[-1] + 5e-9
+    session.command(f"tran 0.1n {stop:g}")
+    times = session.vector("time")
+    if not times[-1] >= stop * (1 - 1e-9):
+        raise SystemExit(f"the transient ended at {times[-1]:g} s, not {stop:g} s")
+    waves = [session.vector(name) for name in outputs]
+
+    def levels(at):
+        return [float(np.interp(at, times, wave)) for wave in waves]
+
+    ones = wrong_bits(levels(ONES_AT), (1 << BITS) - 1, vdd)
+    reset = wrong_bits(levels(RESET_AT), 0, vdd)
+    codes = [wrong_bits(levels(at), code, vdd) for at, code in zip(sample_times(len(CODES)), CODES)]
+    for code, wrong in zip(CODES, codes):
+        print(f"code {code:012b}: {wrong} wrong bits")
+    print(f"ones_wrong_bits = {ones}")
+    print(f"reset_wrong_bits = {reset}")
+    print(f"code_wrong_bits = {sum(codes)}")
+    print(f"wrong_bits = {ones + reset + sum(codes)}")
+    print(f"ngspice time: {time.monotonic() - started:.0f} s, {len(times)} timepoints, {len(CODES)} codes")
 
 
 if __name__ == "__main__":
