@@ -33,8 +33,11 @@ Ckill xlnta.sns 0 1e-21
 * the loop is broken where it leaves the output: for the differential loop the feedback pair r_f || c_f,
 * for the cmfb loop the two 20 kohm sense resistors; the broken devices are opened inside x1 (alter) and
 * rebuilt here from the same kit devices behind the probes. input stand-in: 10 pf || (20 ohm + 0.5 pf) a side
+* bias current from a bias cell of its own, fed 20 ua as in the receiver; the q tia's diode on its other output
 vsup t_vsup 0 {vdd}
-ib t_vsup t_ibias dc 20u
+it_ref t_vsup t_iref 20u
+xtbias t_vsup 0 t_iref t_vbn t_vbp t_ibias t_ibq t_vcmb bias
+xm0q t_ibq t_ibq 0 0 sg13_lv_nmos w=1u l=0.5u ng=1
 vref t_vref 0 0.35
 rcm t_vref t_vcm 10k noisy=0
 cbp t_inp 0 10p
@@ -47,9 +50,11 @@ clp t_outp 0 1p
 clm t_outm 0 1p
 x1 vdd 0 t_inp t_inm t_outp t_outm t_vcm t_ibias tia
 .nodeset v(t_inp)=0.35 v(t_inm)=0.35 v(t_outp)=0.35 v(t_outm)=0.35 v(x1.n1p)=0.5 v(x1.n1m)=0.5
-* the ideal 20 uA into the tia's nmos diode: from 0 V, gmin and source stepping failed at slow_cold
+* the tia's nmos bias diode: from 0 V, gmin and source stepping failed at slow_cold
 * and the operating point fell back to a transient one
-.nodeset v(t_ibias)=0.55
+.nodeset v(t_ibias)=0.55 v(t_ibq)=0.55
+* the tia's bias cell, as nodesets.inc for the lnta's
+.nodeset v(t_vbn)=0.6 v(t_vbp)=0.6 v(t_vcmb)=0.35 v(t_iref)=0.48
 * differential loop probes: v(fp) - v(outp) = vfp, currents injected into outp/outm
 vfp t_fp t_outp dc 0 ac 0
 vfm t_fm t_outm dc 0 ac 0
@@ -95,6 +100,9 @@ alter @c.x1.xc4.c1[c] = 1e-21
 op
 let vout_cm = (v(t_outp) + v(t_outm))/2
 print vout_cm
+* the tia's bias current: mpi's drain current in the bias cell
+let tia_ibias_ua = 1e6 * @n.xtbias.xmpi.nsg13_lv_pmos[ids]
+print tia_ibias_ua
 * differential loop: voltage injection, then current injection
 alter @vfp[acmag] = 1
 alter @vfm[acmag] = 1

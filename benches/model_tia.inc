@@ -3,7 +3,10 @@
 * itia flows into inp and out of inm: .ac gives the transimpedance, .dc its output range.
 vdd vdd 0 {vdd}
 vsup vsup 0 {vdd}
-ib vsup ibias dc 20u
+* bias current from the bias cell fed 20 ua, as in the receiver; xm0q is the q tia's diode
+iref vsup iref 20u
+xbias vsup 0 iref vbn vbp ibias ibq vcm_bias bias
+xm0q ibq ibq 0 0 sg13_lv_nmos w=1u l=0.5u ng=1
 vref vref 0 0.35
 rcm vref vcm 10k noisy=0
 itia inm inp dc 0 ac 1
@@ -21,4 +24,6 @@ clp outp 0 1p
 clm outm 0 1p
 xtia vdd 0 inp inm outp outm vcm ibias tia
 .nodeset v(inp)=0.35 v(inm)=0.35 v(outp)=0.35 v(outm)=0.35 v(xtia.n1p)=0.5 v(xtia.n1m)=0.5 v(sp)=0.35 v(sm)=0.35
-.nodeset v(ibias)=0.55
+.nodeset v(ibias)=0.55 v(ibq)=0.55
+* the bias cell, as nodesets.inc
+.nodeset v(vbn)=0.6 v(vbp)=0.6 v(vcm_bias)=0.35 v(iref)=0.48

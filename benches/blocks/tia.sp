@@ -3,7 +3,10 @@ tia_block: transimpedance, bandwidth, power, output common mode and swing of one
 * 10 pf baseband capacitors and the switch path (20 ohm + 0.5 pf); load: 1 pf a side for the next stage
 vdd vdd 0 {vdd}
 vsup vsup 0 {vdd}
-ib vsup ibias dc 20u
+* bias current from the bias cell fed 20 ua, as in the receiver; xm0q is the q tia's diode
+iref vsup iref 20u
+xbias vsup 0 iref vbn vbp ibias ibq vcm_bias bias
+xm0q ibq ibq 0 0 sg13_lv_nmos w=1u l=0.5u ng=1
 vref vref 0 0.35
 rcm vref vcm 10k noisy=0
 isig inm inp dc 0 ac 1 sin(0 0 2meg)
@@ -21,8 +24,10 @@ clp outp 0 1p
 clm outm 0 1p
 x1 vdd 0 inp inm outp outm vcm ibias tia
 .nodeset v(inp)=0.35 v(inm)=0.35 v(outp)=0.35 v(outm)=0.35 v(x1.n1p)=0.5 v(x1.n1m)=0.5 v(sp)=0.35 v(sm)=0.35
-* the ideal 20 uA into the tia's nmos diode: from 0 V, gmin and source stepping failed at slow_cold
-.nodeset v(ibias)=0.55
+* the tia's nmos bias diode: from 0 V, gmin and source stepping failed at slow_cold
+.nodeset v(ibias)=0.55 v(ibq)=0.55
+* the bias cell, as nodesets.inc
+.nodeset v(vbn)=0.6 v(vbp)=0.6 v(vcm_bias)=0.35 v(iref)=0.48
 .control
 save v(outp) v(outm) v(inp) v(inm) v(vdd) i(vdd) v(x1.n1p) v(x1.tail) v(x1.cmc) v(x1.su2) v(x1.pb) v(x1.cms)
 op

@@ -4,7 +4,10 @@ tia_loops: loop gain of the tia's differential loop and of its cmfb loop (Middle
 * rebuilt here from the same kit devices behind the probes. input stand-in: 10 pf || (20 ohm + 0.5 pf) a side
 vdd vdd 0 {vdd}
 vsup vsup 0 {vdd}
-ib vsup ibias dc 20u
+* bias current from the bias cell fed 20 ua, as in the receiver; xm0q is the q tia's diode
+iref vsup iref 20u
+xbias vsup 0 iref vbn vbp ibias ibq vcm_bias bias
+xm0q ibq ibq 0 0 sg13_lv_nmos w=1u l=0.5u ng=1
 vref vref 0 0.35
 rcm vref vcm 10k noisy=0
 cbp inp 0 10p
@@ -17,8 +20,10 @@ clp outp 0 1p
 clm outm 0 1p
 x1 vdd 0 inp inm outp outm vcm ibias tia
 .nodeset v(inp)=0.35 v(inm)=0.35 v(outp)=0.35 v(outm)=0.35 v(x1.n1p)=0.5 v(x1.n1m)=0.5
-* the ideal 20 uA into the tia's nmos diode: from 0 V, gmin and source stepping failed at slow_cold
-.nodeset v(ibias)=0.55
+* the tia's nmos bias diode: from 0 V, gmin and source stepping failed at slow_cold
+.nodeset v(ibias)=0.55 v(ibq)=0.55
+* the bias cell, as nodesets.inc
+.nodeset v(vbn)=0.6 v(vbp)=0.6 v(vcm_bias)=0.35 v(iref)=0.48
 * differential loop probes: v(fp) - v(outp) = vfp, currents injected into outp/outm
 vfp fp outp dc 0 ac 0
 vfm fm outm dc 0 ac 0
