@@ -25,10 +25,12 @@ s2 inm vdd hold 0 shold
 s3 outp vdd hold 0 shold
 s4 outm vdd hold 0 shold
 x1 vdd 0 inp inm outp outm vcm ibias tia
-* no .ic: the operating point with ibias off and the holds on (hold's dc value) is the state after a
+* no .ic: the operating point with iref off and the holds on (hold's dc value) is the state after a
 * long wait. with the pull-downs on against the holds, the pair's tail and first-stage nodes balance on
 * leakage and newton, gmin and source stepping fail; ngspice's transient operating point is that state
-* (inputs 1.118 v, outputs 1.140 v, su2 at vdd; 1 ms more of hold moves n1p 0.45 -> 0.48 v, the rest < 5 mv)
+* (typical: inputs 1.09 v, outputs 0.82 v, su2 at vdd; the bias cell's 1.4 na of leakage into ibias runs
+* the tail at 16 na. 1 ms more of hold: inputs 1.14 v, outputs 0.78 v, su2 0.83 v, and released from
+* there the tia starts as well)
 .control
 save v(outp) v(outm) v(inp) v(inm) v(x1.su2) v(x1.cms) v(x1.pb) @n.xbias.xmpi.nsg13_lv_pmos[ids]
 tran 2n 10u
