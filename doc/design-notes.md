@@ -64,7 +64,7 @@ another deck is named.
   Cause: the PMOS feed's VSD against its diode's at L = 1 um, and the 24-finger LNTA device running 5%
   under the lone diode finger. Fix: the feed trimmed to 118 um; 3.98 mA a branch, gm/ID 10.0.
 - **TIA bias currents 22.6 uA instead of 20 uA** at a 0.35 V TIA pin (VSD 0.85 V against the diode's
-  0.53 V). Fix: 13.4 um outputs. Open: cascodes would make them independent of the pin voltage.
+  0.53 V). Fix: 13.4 um outputs. The pin is the TIA's diode, not 0.35 V: see TIA, bias currents up to 9% under.
 - **LNTA output common mode 0.618 V** against 0.600 V: the CMFB amplifier's systematic offset. Fix:
   reference divider 52k over 30k.
 - **The LNTA's CMFB loop has no cut reachable from a bench** without an ideal probe inside the block.
@@ -145,6 +145,32 @@ another deck is named.
   current into the TIA's virtual ground, mixer_block) and the canceller's loading at the trimmed code
   (1.3 dB) left less than the plan's 28 dB. Fix: R_F 1.2 kohm, C_F 6.6 pF for the same 20 MHz pole
   (+4.7 dB); tia_block gives 67.4 dBohm and 21.2 MHz, loops 76.7 and 66.3 deg.
+- **TIA bias currents up to 9% under 20 uA in the receiver** (review case B2). Symptom: with the TIA
+  fed from the bias cell as in the receiver, Mpi's drain current (the loops bench's new figure
+  `tia_ibias_ua`) read 19.37 uA at typical, 18.45 at slow, 18.22 at slow_cold and 20.58 at fast
+  (loops at each corner on commit 363f2eb, the benches already changed, the bias cell as before); at
+  slow_cold the TIA's tail ran 327 uA and each output stage 635 uA (scratch operating point of the bias
+  cell feeding both TIAs). Cause: Mpi and Mpq were cut at typical with their pin held at 0.35 V, but the
+  pin is the TIA's NMOS diode, 0.50 V (fast) to 0.60 V (slow_cold); and they copied vbp, whose current
+  is Mc's copy of iref with Mc's drain 0.06 to 0.35 V above Mr's: 21.4 uA at typical, 20.4 to 22.4 uA
+  over the corners. No width of Mpi follows that over the corners, and vbp stays where the LNTA's
+  current was trimmed. A cascode on Mpi does not fit either: at slow_cold the pin sits at the PMOS
+  gate line's own level. Fix: the TIAs' mirror takes its own copy of iref (Mct, an Mr unit) whose drain
+  an NMOS cascode holds 35 to 85 mV under iref's level (its gate from a stack of two Mr units and a copy
+  of the cascode, fed from vbp, so there is no zero-current state), into a PMOS diode of its own at
+  L = 3 um; Mpi and Mpq are 44.7/44 of it. The cascode keeps 0.13 V of VDS against a VDSAT of 0.10 V at
+  slow_cold. vbp and the LNTA's currents do not move; the cell draws 40 uA more. The TIAs now get
+  20.00, 19.79, 19.76 and 20.24 uA at typical, slow, slow_cold and fast (tail 352 uA and output stages
+  684 uA at slow_cold). The loops deck, the TIA block benches and the model's TIA deck now bias the TIA
+  from a bias cell fed 20 uA, and tia_startup ramps iref instead of ibias. Runs, commit 207a40e
+  (ffe9c2a changes only a comment): loops at the four corners, pm_min_deg 66.33, 69.06, 67.60, 61.47
+  and lnta_cmfb_dc_db 46.93, 45.89, 47.93, 47.61 (42.34 at ff, 85 C, 1.14 V); tia_startup, startup_ok
+  1 at the four corners and 0 with the planted fault (typical, on a patched copy); tia_block at
+  typical, 67.45 dBohm, 21.2 MHz, 2.354 mW, swing 285 mV; tia_loops at typical, 76.7 and 66.3 deg;
+  model at typical, 0.164 dB, 1.468 deg, 100%, TIA range 0.6123 V (0.6124 V with the old cell). In
+  tia_startup the bias cell's leakage with iref off (1.4 nA into ibias at typical) now runs the TIA's
+  tail at 16 nA during the hold, so the held outputs sit at 0.79 to 1.07 V instead of near vdd; the
+  planted fault still holds them at 1.2 V after iref arrives. The rx bench was not run with this cell.
 
 ## Receiver bench
 
