@@ -28,5 +28,7 @@ ac lin 1 1.1g 1.1g
 let fs_c_ma = 1000 * mag(i(vrfp))
 let rc_angle_deg = cph(i(vrfp)) * 180 / pi - ac1.ph_r
 print fs_c_ma rc_angle_deg
+* ngspice time of the bench
+rusage time
 .endc
 .end

@@ -85,5 +85,7 @@ foreach f 2.4 2.0 2.25 2.5 2.75 3.0 3.25 3.5 3.75 4.0 4.25 4.5 4.75 5.0 5.25 5.5
 end
 echo "fmax_ghz = $fmax"
 echo "power_mw_2g4 = $pwr"
+* ngspice time of the bench
+rusage time
 .endc
 .end

@@ -158,5 +158,7 @@ if pm_tia_cm_deg < pm_min_deg
   let pm_min_deg = pm_tia_cm_deg
 end
 print pm_min_deg
+* ngspice time of the bench
+rusage time
 .endc
 .end

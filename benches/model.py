@@ -259,6 +259,7 @@ def block_parameters(name, gain_codes=()):
     """The model's parameters from one session of its blocks at signoff's corner, written to
     model_parameters.txt in the run folder; with gain_codes, the transistors' gains there as well."""
     folder = pathlib.Path(environment("SIGNOFF_DIR"))
+    started = time.monotonic()
     session, target = open_front_end(name, blocks=ROOT / "benches" / "model_blocks.inc",
                                      cancellers=("xcanc", "xblk"))
     parameters = model_parameters(session, target)
@@ -271,6 +272,7 @@ def block_parameters(name, gain_codes=()):
     read_parameters(path)
     for parameter, value in parameters.items():
         print(f"parameter {parameter} {value:.6g}")
+    print(f"ngspice time of the block simulations: {time.monotonic() - started:.0f} s")
     return path, transistors
 
 

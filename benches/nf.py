@@ -1,6 +1,7 @@
 """nf: NF of the LNTA at 1.2 GHz with the canceller at its trimmed codes (.noise, no mixer folding), and S11."""
 
 import os
+import time
 
 import numpy as np
 
@@ -40,6 +41,7 @@ def sweep(session, target, code, start, stop, points):
 
 
 def main():
+    started = time.monotonic()
     session, target = open_front_end("nf")
     nf_zero = noise_figure(session, target, (0, 0))
     s11_zero, _ = reflection(session, target, (0, 0))
@@ -63,6 +65,7 @@ def main():
         for values in zip(*sweep(session, target, result.code, *SWEEP)):
             rows.append((phase, *result.code, *values))
     write_table(os.path.join(os.environ["SIGNOFF_DIR"], "nf_sweeps.csv"), SWEEP_COLUMNS, rows)
+    print(f"ngspice time: {time.monotonic() - started:.0f} s")
 
 
 if __name__ == "__main__":

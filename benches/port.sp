@@ -23,5 +23,7 @@ let zport = 1 / (1 / v(rfin) - 1 / 50)
 let port_r_ohm = real(zport)
 let port_x_ohm = imag(zport)
 print port_r_ohm port_x_ohm
+* ngspice time of the bench
+rusage time
 .endc
 .end

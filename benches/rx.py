@@ -29,6 +29,8 @@ LOAD_CHECK = 4e-9  # trim_reg loaded at 2 ns, its outputs settled after the brid
 SETTLE_LIMIT_DB = 0.05
 # time-step control of each transient, from the tenfold test (design notes, gain-drop convergence)
 STEP_CONTROL = {"tx_off": {"reltol": 1e-3}, "tx_on": {"reltol": 1e-4}}  # largest period-to-period difference of a gain that the drop may rest on
+# the TIAs' bias currents, Mpi's and Mpq's drain currents inside the kit's MOS subcircuit
+TIA_BIAS = {side: f"@n.xdut.xbias.xmp{side}.nsg13_lv_pmos[ids]" for side in "iq"}
 CODE_PINS = ["r_s", "r_b4", "r_b3", "r_b2", "r_b1", "r_b0", "c_s", "c_b4", "c_b3", "c_b2", "c_b1", "c_b0"]
 
 
@@ -243,7 +245,7 @@ def run_transient(name, code, tx, replica, netlist, register, solved_guesses, co
     started = time_module.monotonic()
     session = Session(path, os.path.join(folder, f"{name}.ngspice.log"))
     session.command("set xtrtol=7")
-    session.command(f"save bbi_p bbi_m bbq_p bbq_m xdut.rfp i(vsup) {' '.join(CODE_PINS)}")
+    session.command(f"save bbi_p bbi_m bbq_p bbq_m xdut.rfp i(vsup) {' '.join(CODE_PINS)} {' '.join(TIA_BIAS.values())}")
     loaded = start_register(session, stderr_path, code, vdd, stop)
     session.command("delete all")
     session.command("resume")
@@ -263,6 +265,7 @@ def run_transient(name, code, tx, replica, netlist, register, solved_guesses, co
         "rfp_1g1_mv": 1e3 * abs(tone(time, session.vector("xdut.rfp"), 1.1e9, SETTLE, stop)),
         "residual_100m_mv": 1e3 * abs(tone(time, baseband_i, 100e6, SETTLE, stop)),
         "power_mw": -1e3 * vdd * mean(time, session.vector("i(vsup)"), SETTLE, stop),
+        **{f"tia_bias_{side}_ua": 1e6 * abs(mean(time, session.vector(vector), SETTLE, stop)) for side, vector in TIA_BIAS.items()},
         "code_loaded": loaded,
         "code_read": code_at_pins([float(np.interp(SETTLE, time, session.vector(pin))) for pin in CODE_PINS], vdd),
         "timepoints": len(time),
@@ -362,6 +365,8 @@ def main():
     print(f"conv_gain_db = {off['gain_i']:.3f}")
     print(f"conv_gain_q_db = {off['gain_q']:.3f}")
     print(f"power_mw = {off['power_mw']:.3f}")
+    for side in TIA_BIAS:
+        print(f"tia_bias_{side}_ua = {off[f'tia_bias_{side}_ua']:.3f}")
     print(f"rfp_tx_on_mv = {on['rfp_1g1_mv']:.3f}")
     drop = trusted_drop(off, on)
     if drop is None:

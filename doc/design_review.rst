@@ -4,7 +4,10 @@ Design review
 The plan was reviewed by reading and hand calculation, with no simulation: first the architecture
 against the specification (R1 to R8), then the plan and the specification once more (S1 to S4), then
 the plan for the drawn canceller, the model and the logic with the first build in hand (D1 to D5).
-The first build itself was then reviewed against its runs (F1 to F4). Each failing case below held
+The first build itself was then reviewed against its runs (F1 to F4). With the specification built and
+signed off, the built cells and benches (B1, B2), the drawn canceller and its extracted netlist (L1 to
+L5) and the plan for the next work (P1 to P5) were read once more, with short single-thread runs where
+a claim needed one. Each failing case below held
 for what was reviewed. The severity says what the fault would have done to the product: *high* means
 a row would pass while the circuit or the handset fails. The last column says where each case
 stands in the design.
@@ -189,3 +192,97 @@ stands in the design.
        calculation.
      - this table
      - built
+   * - B1
+     - The gain drop (0.07 to 0.17 dB) was smaller than the TX-on transient's own numerical error:
+       reltol 1e-3 read the TX-on gain 27.366 dB against 27.113 dB at 1e-4, so the row did not
+       measure the circuit.
+     - high
+     - Each transient's step control chosen by a tenfold test (a tenfold tighter control moves
+       neither gain by more than 0.02 dB), at typical and slow; the signed difference
+       G_off - G_on printed beside the drop.
+     - bench rx_convergence at typical and slow, recorded in the design notes; rx bench:
+       ``gain_diff_db``
+     - STATE_B1
+   * - B2
+     - The TIA's reference mirror was cut with its output at 0.35 V, but the pin is the TIA's
+       diode at 0.50 to 0.60 V: the TIAs ran 18.2 to 20.6 uA against 20 uA, and the loops, TIA
+       and model benches fed the TIA from an ideal 20 uA.
+     - medium
+     - The TIAs' mirror takes its own cascoded copy of iref into a PMOS diode of its own; every
+       bench of the TIA takes its bias from the bias cell.
+     - loops bench: ``tia_ibias_ua`` at every corner; rx bench: ``tia_bias_i_ua``,
+       ``tia_bias_q_ua``; row loop_stability; the model's TIA range
+     - built
+   * - L1
+     - The replica reached the units through about 27 ohm of Metal5 spine fed from one end and
+       about 21 ohm of Metal4 row bus: both DACs about 5% low and C turned 6 deg from R, shown by no
+       row, as the extraction holds capacitance only.
+     - high
+     - Row buses on TopMetal1 above the MIMs, fed from wide spines between the arrays: at most
+       1 ohm from pin to the farthest unit at the high corner's sheet resistance.
+     - design notes (the squares); rows fs_r, fs_c at every corner
+     - STATE_L1
+   * - L2
+     - The enable channel ran 0.34 um from the txm bus (txm to cp4 8.1 fF, onto a line that gates
+       16 rfp switches), and logic lines loaded rfp (rfp to cmb0 15.0 fF, to rmb0 12.7 fF).
+     - medium
+     - Grounded shields between bus and channel and between channel and rfp.
+     - those couplings read from the extracted netlist before and after (design notes)
+     - STATE_L2
+   * - L3
+     - Positive and negative C codes saw different couplings: the TX+ node 0.600 fF to txp and
+       0.066 fF to txm, the TX- node 0.492 fF to txm and 0.175 fF to txp (0.2 LSB at full scale).
+     - medium
+     - The two branches of a C unit cross the replica buses alike.
+     - the same couplings from the extracted netlist (design notes)
+     - STATE_L3
+   * - L4
+     - The DAC's return current, about 2.9 mA, ran into the substrate tap ring: about 60 mV of TX
+       on every unit's substrate tap beside rfp.
+     - medium
+     - A wide return strap from the gnd-side switches to the gnd port, apart from the tap ring.
+     - design notes; the drawn gnd wiring
+     - STATE_L4
+   * - L5
+     - No no-fill layer was drawn, so chip fill could land on the arrays and move the rfp
+       capacitance that the match was centred on.
+     - low
+     - The kit's no-fill layers over both arrays and the rfp trunk.
+     - the layer in the drawn GDS
+     - STATE_L5
+   * - P1
+     - A d_cosim register dies after an operating point in the same process: libvvp complains
+       only on stderr, and both transients then run at codes zero.
+     - high
+     - One analysis in any process that holds the register; the first guesses are checked on a
+       copy of the deck without it; the transient stops at 4 ns, where the register's stderr and
+       the code at the canceller's pins are checked before the run goes on.
+     - rx bench; ``tests/test_register_load.py`` (a missing image and a second analysis stop the
+       bench)
+     - built
+   * - P2
+     - Any XSPICE device cuts trtol from 7 to 1 for the whole circuit: 81% more timepoints.
+     - medium
+     - ``set xtrtol=7`` in the transients, and the log's line that says so is checked.
+     - rx bench (stops without the line); the convergence runs use the same setting
+     - built
+   * - P3
+     - The CI budget missed 30 minutes by its own sums.
+     - medium
+     - Budget written with its packing; where it cannot fit, ci-time stays open with its figure.
+     - ``.ci/run`` wall time and core count; each bench's ngspice time
+     - STATE_P3
+   * - P4
+     - A larger desired tone cannot lower the transient's error, which comes through the tone and
+       scales with it.
+     - medium
+     - The step control of each transient chosen by the tenfold test.
+     - the convergence runs (design notes)
+     - STATE_P4
+   * - P5
+     - Wide spines alone could not reach the 1 ohm feed: the Metal4 row buses leave about 20 ohm,
+       and at the bus height the MIM top plates fill TopMetal1.
+     - medium
+     - Row buses on TopMetal1 above the MIMs (L1); L3 restated as equal crossings.
+     - as L1
+     - STATE_L1

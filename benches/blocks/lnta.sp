@@ -40,5 +40,7 @@ alter rant noisy=0
 noise v(lp,lm) vs lin 1 1.2e9 1.2e9
 let nf_db = 10 * log10(1 + inoise_spectrum^2 / (4 * 1.380649e-23 * 290 * 50))
 print nf_db
+* ngspice time of the bench
+rusage time
 .endc
 .end

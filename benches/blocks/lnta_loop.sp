@@ -37,5 +37,7 @@ meas ac lnta_cmfb_dc_db find t_db at = 10
 let pm_lnta_cm_deg = 180 + t_deg_ugf
 let ugf_mhz = ugf_hz / 1e6
 print pm_lnta_cm_deg ugf_mhz lnta_cmfb_dc_db
+* ngspice time of the bench
+rusage time
 .endc
 .end

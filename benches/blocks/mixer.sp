@@ -70,5 +70,7 @@ let zin_x_ohm = (vc * is - vs * ic) / den
 let zin_mag_ohm = sqrt(zin_r_ohm * zin_r_ohm + zin_x_ohm * zin_x_ohm)
 let zin_phase_deg = 180 / pi * atan(zin_x_ohm / zin_r_ohm)
 print conv_zt_ohm conv_zt_dbohm iq_gain_err_db zin_r_ohm zin_x_ohm zin_mag_ohm zin_phase_deg
+* ngspice time of the bench
+rusage time
 .endc
 .end

@@ -86,5 +86,7 @@ if $swing = 0
   set swing = "$pa"
 end
 echo swing_mv = $swing
+* ngspice time of the bench
+rusage time
 .endc
 .end

@@ -100,5 +100,7 @@ let pm_tia_cm_deg = 180 + ph_cm
 let ugf_tia_cm_mhz = ugf_cm/1e6
 print pm_tia_cm_deg ugf_tia_cm_mhz
 wrdata loops.txt ac2.tdm_db ac2.tdm_ph tcm_db tcm_ph
+* ngspice time of the bench
+rusage time
 .endc
 .end

@@ -46,5 +46,7 @@ if abs(vout_cm_6u - 0.35) < 0.1
 end
 print startup_ok vout_cm_end tia_ibias_ua
 wrdata startup.txt vcmo v(inp) v(x1.su2) v(x1.pb)
+* ngspice time of the bench
+rusage time
 .endc
 .end

@@ -393,6 +393,18 @@ not a test of the stuck state.
   dynamic gmin stepping at fast and by true gmin stepping at slow_cold (scratch operating points on
   the decks of that run).
 
+- **The rx transient ran no further than the register's check** (first cut of the d_cosim bench,
+  scratch copy with a short window at typical). The transient stops at 4 ns so that trim_reg's load
+  can be checked before the long run, with `stop when time > 4n`; `resume` then stopped again at the
+  next timepoint, as the condition still held. Fix: `delete all` before `resume`; the run then goes
+  on to its end in the same analysis.
+- **A register image that could not be opened hung its process** (the first cut of
+  `tests/test_register_load.py`, 300 s time-out, only under pytest). Cause: with its input file
+  missing, libvvp waited on the process's standard input, which pytest leaves open (an empty standard
+  input ends the wait at once). Fix: the test's processes get an empty standard input, as the
+  bench's worker processes have; the missing image then stops the bench at once, from the complaint
+  on stderr.
+
 ## CI time
 
 CI aims at 30 minutes on 8 cores. The CI run of e95f0ac took 73 min 52 s (SIGNOFF PASS), of 1ef1fc0
