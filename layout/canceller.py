@@ -1,4 +1,5 @@
-"""canceller layout: two steered unit arrays, decode along the left edge, rfp trunk on TopMetal2."""
+"""canceller layout: two steered unit arrays, decode along the left edge, rfp trunk on TopMetal2,
+replica row buses on TopMetal1 fed from TopMetal2 spines, a gnd return strap apart from the tap ring."""
 import os
 import subprocess
 import sys
@@ -11,6 +12,11 @@ PCELL_DIR = "build/layout/pcells"
 ACTIV, POLY, CONT, PSD, NWELL = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0)
 M1, M2, M3, M4, M5, TM1, TM2 = (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0), (134, 0)
 METALS = [M1, M2, M3, M4, M5, TM1, TM2]
+TV2 = (133, 0)
+# metal fill exclusion (x/23), Metal1 to TopMetal2
+NOFILL = [(160, 0)]
+# high-corner sheet resistance, ohm/sq, and TopVia2 ohm/cut (process specification, max column)
+RS_TM1, RS_TM2, R_TV2 = 0.021, 0.0145, 2.2
 # cut above each metal: layer, size, pad below, pad above
 CUTS = {
     M1: ((19, 0), 0.19, 0.40, 0.40),
@@ -49,7 +55,10 @@ SW_DX = 2.2
 CHAN = 20                 # enable lines under each row: enp, enpb, enm, enmb of groups 4..0
 CH_PITCH = 0.48
 YA = 10.3                 # switch active, above the channel
-PITCH = {"r": (10.6, 37.0), "c": (13.0, 24.0)}
+PITCH = {"r": (10.6, 37.0), "c": (13.0, 31.2)}
+BUS_W = 6.0               # TopMetal1 replica row buses
+SPINE_W = 12.0            # TopMetal2 replica spines
+STRAP_W = 6.0             # gnd return strap, Metal3 and Metal4
 TRUNK_GAP = 4.0           # between the two middle columns: the rfp trunk
 # groups on the 4 x 8 sites, common centroid; D: inner dummy. a ring of dummies goes around.
 PLAN = ["43422434",
@@ -150,10 +159,15 @@ def switch(cell, dev, x0, y0, y_source, y_gate, y_node):
     via(cell, x0 + 0.66, y_gate, M2, M3)
 
 
-def row_lines(kind, y):
+def row_lines(kind, y, swap=False):
+    """c rows: buses above the mims, a tm1 shield between them and the top plates, all over the next
+    row's channel with a metal4 shield under them. r rows: buses over the resistor bodies.
+    swap: txm takes the lower bus, so that txp and txm are loaded alike over the array"""
     chan = [y + 0.3 + CH_PITCH * k for k in range(CHAN)]
-    tx = (y + 34.5, y + 36.2) if kind == "r" else (y + YA + 6.4, y + YA + 13.3)
-    return dict(chan=chan, rfp=y + YA + 0.6, node=y + YA + 1.6, gnd=y + YA + 2.6, tx=tx)
+    tx = (y + 22.0, y + 29.64) if kind == "r" else (y + 29.95, y + 37.59)
+    tx = tx[::-1] if swap else tx
+    return dict(chan=chan, rfp=y + YA + 1.0, node=y + YA + 2.0, gnd=y + YA + 3.0, tx=tx,
+                shield_rfp=y + 9.93, shield_tm1=y + 24.49)
 
 
 def unit(cell, dev, kind, xc, ln, ya, group):
@@ -170,13 +184,11 @@ def unit(cell, dev, kind, xc, ln, ya, group):
                 rect(cell, M2, xd - 0.2, yh - 0.2, xd + 0.2, yh + 0.2)
             y_node = y_bot
         else:
-            # bottom plate (Metal5) on the replica bus by a tab, down for txp and up for txm, so
-            # that neither bus runs under the other's plates; top plate down to the switches
+            # bottom plate (Metal5) up to its own bus by one tab; top plate down to the switches,
+            # so that neither branch's top plate crosses a bus
             yc = ya + 7.6
             cell.add(gdstk.Reference(dev["cap"], (xd + side * 1.0 - 2.235, yc)))
             x_tab = xd + side * 1.8
-            rect(cell, M5, x_tab - 0.6, ya + 6.15, x_tab + 0.6, yc)
-            rect(cell, M5, x_tab - 0.6, yc + 4.47, x_tab + 0.6, ya + 13.55)
             y_node = ya + 5.42
             rect(cell, TM1, xd - 0.95, y_node - 0.95, xd + 0.95, yc + 1.0)
             via(cell, xd, y_node, M2, TM1, ends=True)
@@ -188,11 +200,13 @@ def unit(cell, dev, kind, xc, ln, ya, group):
             continue
         bus = ln["tx"][0 if side < 0 else 1]
         if kind == "r":
-            vwire(cell, M2, xd, y_top, bus + 0.2, 0.22)
-            via(cell, xd, bus, M2, M4)
+            vwire(cell, M2, xd, bus - 0.65, y_top + 0.2, 0.22)
+            for dy in (-0.45, 0.45):
+                via(cell, xd, bus + dy, M2, TM1)
         else:
-            for dx in (-0.3, 0.3):
-                via(cell, x_tab + dx, bus, M4, M5)
+            rect(cell, M5, x_tab - 0.6, yc + 4.47, x_tab + 0.6, bus + 0.8)
+            for dy in (-0.45, 0.45):
+                via(cell, x_tab, bus + dy, M5, TM1)
         vwire(cell, M2, xd, ya + 4.0, y_node, 0.22)
         # inner switch to rfp, outer switch to gnd, their drains on the branch node
         line = CHAN - 4 * (group + 1) + (0 if side < 0 else 2)
@@ -206,22 +220,34 @@ def unit(cell, dev, kind, xc, ln, ya, group):
         via(cell, xc, ln["gnd"], M2, M3)
 
 
-def array(cell, dev, kind, x_mid, y0, x_bus, x_right):
-    """4 x 8 units in a ring of dummies; enable lines from the bus at the left, gnd lines to the
-    tap ring at x_right. returns the active rows' enable lines, the top, the replica buses"""
+def tv2_array(cell, x0, x1, y0, y1):
+    """TopVia2 cuts over the overlap of a TopMetal1 bus and a TopMetal2 spine; returns the count"""
+    nx, ny = int((x1 - x0 - 1.9) / 1.96) + 1, int((y1 - y0 - 1.9) / 1.96) + 1
+    ox, oy = (x0 + x1) / 2 - 0.98 * (nx - 1), (y0 + y1) / 2 - 0.98 * (ny - 1)
+    for i in range(nx):
+        for j in range(ny):
+            x, y = ox + 1.96 * i, oy + 1.96 * j
+            rect(cell, TV2, x - 0.45, y - 0.45, x + 0.45, y + 0.45)
+    return nx * ny
+
+
+def array(cell, dev, kind, x_mid, y0, x_bus, x_strap, spines):
+    """4 x 8 units in a ring of dummies; enable lines from the bus at the left; gnd lines, shields
+    and their plates to the return strap ending at x_strap; replica row buses to their spines.
+    returns the active rows' enable lines, the top, the replica buses (y, side, x of far end)"""
     px, py = PITCH[kind]
     cols = [x_mid + (c - 4.5) * px + TRUNK_GAP / 2 * (1 if c >= 5 else -1) for c in range(10)]
-    x_left = cols[0] - px / 2
+    x_left, x_edge = cols[0] - px / 2, cols[9] + px / 2
     chans, tx = [], []
     for r in range(6):
         y = y0 + r * py
-        ln = row_lines(kind, y)
+        ln = row_lines(kind, y, swap=r % 2 == 0)
         active = 0 < r < 5
         for c in range(10):
             g = PLAN[r - 1][c - 1] if active and 0 < c < 9 else "D"
             unit(cell, dev, kind, cols[c], ln, y + YA, None if g == "D" else int(g))
-        hwire(cell, M3, x_left, x_right + 0.9, ln["gnd"], 0.5)
-        via(cell, x_right + 0.7, ln["gnd"], M1, M3)
+        # return line over the switches, wide: the gnd-side switches return the output current
+        rect(cell, M3, x_left, y + 13.05, x_strap, y + 15.1)
         if not active:
             continue
         chans.append(ln["chan"])
@@ -231,11 +257,34 @@ def array(cell, dev, kind, x_mid, y0, x_bus, x_right):
         hwire(cell, M3, cols[1] - 5.0, cols[8] + 5.0, ln["rfp"], 0.5)
         for dx in (-0.32, 0.32):
             via(cell, x_mid + dx, ln["rfp"], M3, M5, ends=True)
-        via(cell, x_mid, ln["rfp"], M5, TM2, ends=True)
+        rect(cell, M5, x_mid - 0.6, ln["rfp"] - 0.31, x_mid + 0.6, ln["rfp"] + 1.91)
+        via(cell, x_mid, ln["rfp"] + 1.6, M5, TM2, ends=True)
+        # shields: channel to rfp; buses to the next row's channel
+        hwire(cell, M3, cols[1] - 5.5, x_strap, ln["shield_rfp"], 0.2)
+        if kind == "c":
+            rect(cell, M4, x_left, y + py - 4.6, x_edge, y + py + 9.6)
+            rect(cell, M4, x_edge, y + py + 8.6, x_strap, y + py + 9.6)
+            # tm1 shields in two halves, clear of the rfp trunk: top plates from the buses, and the
+            # next row's top-plate straps from this row's upper bus
+            ys = y + py + 12.31
+            for x0, x1 in ((x_left + 0.5, x_mid - 2.7), (x_mid + 2.7, x_edge - 0.5)):
+                hwire(cell, TM1, x0, x1, ln["shield_tm1"], 1.64)
+                hwire(cell, TM1, x0, x1, ys, 1.64)
+            for x in (cols[0], cols[9]):
+                via(cell, x, ln["shield_tm1"], M4, TM1)
+                rect(cell, M4, x - 0.2, ln["shield_tm1"] - 0.2, x + 0.2, y + py - 4.4)
+            for x in (cols[0] + 6.5, cols[2] + 6.5, cols[6] + 6.5, cols[8] + 6.5):
+                via(cell, x, y + py + 13.2, M3, TM1)
+                rect(cell, TM1, x - 0.82, ys, x + 0.82, y + py + 14.02)
+        else:
+            rect(cell, M4, x_left, y + 34.6, x_strap, y + 36.4)
+        x_far = cols[1] - (5.0 if kind == "c" else 3.5)
         for side, yt in enumerate(ln["tx"]):
-            hwire(cell, M4, x_left, x_right - 1.4, yt, 0.5)
-            tx.append((yt, side))
-    return chans, y0 + 6 * py, tx
+            x0, x1 = spines[side]
+            hwire(cell, TM1, x_far, x1, yt, BUS_W)
+            n = tv2_array(cell, x0, x1, yt - BUS_W / 2, yt + BUS_W / 2)
+            tx.append((yt, side, x_far, n))
+    return chans, y0 + 6 * py, tx, (x_left, y0, x_edge, y0 + 6 * py)
 
 
 # decode: columns of one n and one p device with a shared gate; tracks on Metal3 below the
@@ -373,16 +422,20 @@ def main():
     x_bus = [24.0 + 0.5 * k for k in range(CHAN)]
     half_c = 5 * PITCH["c"][0] + TRUNK_GAP / 2
     x_mid = x_bus[-1] + 2.0 + half_c
-    x_txp, x_txm = x_mid + half_c + 2.0, x_mid + half_c + 5.0
-    x_right = x_txm + 2.0
+    x_edge = x_mid + half_c
+    # txp and txm spines, then the gnd return strap, then the tap ring
+    spines = [(x_edge + 2.0, x_edge + 2.0 + SPINE_W)]
+    spines.append((spines[0][1] + 2.5, spines[0][1] + 2.5 + SPINE_W))
+    x_strap = spines[1][1] + 1.5 + STRAP_W
+    x_right = x_strap + 1.5
 
     # C array below, R array above, rfp trunk through both
     y_c = 2.0
     outs_c = decode(top, dev, "c_", x_dec, 4.0, x_spine, x_bus)
-    chans_c, top_c, tx_c = array(top, dev, "c", x_mid, y_c, x_bus, x_right)
+    chans_c, top_c, tx_c, box_c = array(top, dev, "c", x_mid, y_c, x_bus, x_strap, spines)
     y_r = max(top_c, max(outs_c) + 4.0) + 4.0
     outs_r = decode(top, dev, "r_", x_dec, y_r + 2.0, x_spine, x_bus)
-    chans_r, top_r, tx_r = array(top, dev, "r", x_mid, y_r, x_bus, x_right)
+    chans_r, top_r, tx_r, box_r = array(top, dev, "r", x_mid, y_r, x_bus, x_strap, spines)
     y_top = max(top_r, max(outs_r) + 4.0) + 2.0
 
     for chans, outs in ((chans_c, outs_c), (chans_r, outs_r)):
@@ -391,16 +444,43 @@ def main():
             vwire(top, M4, x, min(ys) - 0.2, max(ys) + 0.2, 0.22)
     vwire(top, TM2, x_mid, y_c + 8.0, top_r - 8.0, 3.0)
     label(top, TM2, "rfp", x_mid, (top_c + y_r) / 2)
-    for x, name, side in ((x_txp, "txp", 0), (x_txm, "txm", 1)):
-        vwire(top, M5, x, y_c + 8.0, top_r - 8.0, 1.2)
-        label(top, M5, name, x, top_r - 10.0)
-        for yt in tx_c + tx_r:
-            if yt[1] == side:
-                via(top, x, yt[0], M4, M5)
+
+    # replica spines, fed at the middle of the span of row buses
+    buses = tx_c + tx_r
+    ys = [b[0] for b in buses]
+    y_pin = (min(ys) + max(ys)) / 2
+    for (x0, x1), name in zip(spines, ("txp", "txm")):
+        rect(top, TM2, x0, min(ys) - BUS_W / 2, x1, max(ys) + BUS_W / 2)
+        label(top, TM2, name, (x0 + x1) / 2, y_pin)
+    for side, name in enumerate(("txp", "txm")):
+        spine_sq = max(abs(b[0] - y_pin) for b in buses if b[1] == side) / SPINE_W
+        bus_sq = max((sum(spines[side]) / 2 - b[2]) / BUS_W for b in buses if b[1] == side)
+        cuts = min(b[3] for b in buses if b[1] == side)
+        ohm = spine_sq * RS_TM2 + bus_sq * RS_TM1 + R_TV2 / cuts
+        print(f"{name} feed: spine {spine_sq:.1f} sq TopMetal2, row bus {bus_sq:.1f} sq TopMetal1, "
+              f"{cuts} TopVia2 cuts: {ohm:.2f} ohm pin to farthest unit at the high corner")
+
+    # gnd return strap from the row return lines to the gnd port, where the tap ring joins it
+    y_lo, y_hi = y_c + 12.6, top_r - 1.0
+    for m in (M3, M4):
+        rect(top, m, x_strap - STRAP_W, y_lo, x_strap, y_hi)
+    for x in (x_strap - STRAP_W + 1.0, x_strap - 1.0):
+        for k in range(int((y_hi - y_lo - 1.0) / 1.0)):
+            yv = y_lo + 0.6 + 1.0 * k
+            rect(top, (49, 0), x - 0.095, yv - 0.095, x + 0.095, yv + 0.095)
+    hwire(top, M2, x_strap - STRAP_W + 0.5, x_right + 1.0, y_pin, 1.0)
+    for k in range(5):
+        via(top, x_strap - STRAP_W + 1.0 + k, y_pin, M2, M3)
+    label(top, M3, "gnd", x_strap - STRAP_W / 2, y_pin)
+
     vwire(top, M2, x_spine["vdd"], 3.0, y_top - 3.0, 0.6)
     label(top, M2, "vdd", x_spine["vdd"], y_top - 4.0)
     ring(top, 0.0, -1.0, x_right + 1.0, y_top + 1.0)
-    label(top, M2, "gnd", 0.3, y_top / 2)
+
+    # no chip fill over the arrays and the rfp trunk
+    for layer in NOFILL:
+        for x0, y0, x1, y1 in (box_c, box_r, (x_mid - 2.5, y_c, x_mid + 2.5, top_r)):
+            rect(top, layer, x0, y0, x1, y1)
 
     os.makedirs(os.path.dirname(OUT), exist_ok=True)
     lib.write_gds(OUT)
