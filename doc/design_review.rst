@@ -4,7 +4,8 @@ Design review
 The plan was reviewed by reading and hand calculation, with no simulation: first the architecture
 against the specification (R1 to R8), then the plan and the specification once more (S1 to S4), then
 the plan for the drawn canceller, the model and the logic with the first build in hand (D1 to D5).
-The first build itself was then reviewed against its runs (F1 to F4). Each failing case below held
+The first build itself was then reviewed against its runs (F1 to F4), and the drawn canceller against
+its extracted netlist (L1 to L5). Each failing case below held
 for what was reviewed. The severity says what the fault would have done to the product: *high* means
 a row would pass while the circuit or the handset fails. The last column says where each case
 stands in the design.
@@ -188,4 +189,43 @@ stands in the design.
      - One table in ``doc/``, its coverage column merged, the wording as done: by reading and hand
        calculation.
      - this table
+     - built
+   * - L1
+     - The replica reached the units through about 48 ohm of narrow Metal5 spine and Metal4 row bus:
+       both DACs about 5% low and C 6 deg off orthogonal from R, which a C-only extraction hides.
+     - high
+     - TopMetal1 row buses above the MIMs, TopMetal2 spines fed at the middle: at most 0.80 ohm pin to
+       farthest unit at the high corner, 0.95 ohm at 85 C.
+     - squares and resistance printed by ``layout/canceller.py``, in the design notes; canceller_fs
+     - built
+   * - L2
+     - TX rode on the switch gates (txm to cp4 8.1 fF) and the enable lines loaded rfp (rfp to cmb0
+       15.0 fF, to rmb0 12.7 fF).
+     - medium
+     - Grounded shields: Metal4 under the buses over the next enable channel, Metal3 between the
+       channel and rfp: 0.081, 0.105 and 0.149 fF; rfp's wiring 321 to 343 fF.
+     - ``layout/couplings.py`` on the extracted netlist, before and after (design notes)
+     - built
+   * - L3
+     - A C unit's TX+ node coupled 0.534 fF more to its own bus than to the other, its TX- node
+       0.317 fF: positive and negative C codes differed by about 0.2 LSB at full scale.
+     - medium
+     - One tab for each bottom plate, top-plate straps crossing no bus, TopMetal1 shields: both
+       branches 0.369 to 0.398 fF.
+     - ``layout/couplings.py``
+     - built
+   * - L4
+     - The DAC's return current ran in the substrate tap ring, about 60 mV of TX on every unit's tap.
+     - medium
+     - Wide row return lines into a Metal3 and Metal4 strap that meets the ring only at the gnd port:
+       about 7 mV.
+     - design notes (squares); LVS of the drawn canceller
+     - built
+   * - L5
+     - No fill exclusion over the arrays: chip fill could move the rfp capacitance the match was
+       centred on.
+     - low
+     - NoMetFiller over both arrays and the rfp trunk (the per-layer no-fill layers break Magic's
+       extraction).
+     - the layer in the drawn GDS; design notes
      - built

@@ -13,8 +13,8 @@ ACTIV, POLY, CONT, PSD, NWELL = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0)
 M1, M2, M3, M4, M5, TM1, TM2 = (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0), (134, 0)
 METALS = [M1, M2, M3, M4, M5, TM1, TM2]
 TV2 = (133, 0)
-# metal fill exclusion (x/23), Metal1 to TopMetal2
-NOFILL = [(160, 0)]
+# NoMetFiller: no metal fill. the per-layer no-fill layers (x/23) break magic's extraction
+NO_METAL_FILL = (160, 0)
 # high-corner sheet resistance, ohm/sq, and TopVia2 ohm/cut (process specification, max column)
 RS_TM1, RS_TM2, R_TV2 = 0.021, 0.0145, 2.2
 # cut above each metal: layer, size, pad below, pad above
@@ -478,9 +478,8 @@ def main():
     ring(top, 0.0, -1.0, x_right + 1.0, y_top + 1.0)
 
     # no chip fill over the arrays and the rfp trunk
-    for layer in NOFILL:
-        for x0, y0, x1, y1 in (box_c, box_r, (x_mid - 2.5, y_c, x_mid + 2.5, top_r)):
-            rect(top, layer, x0, y0, x1, y1)
+    for x0, y0, x1, y1 in (box_c, box_r, (x_mid - 2.5, y_c, x_mid + 2.5, top_r)):
+        rect(top, NO_METAL_FILL, x0, y0, x1, y1)
 
     os.makedirs(os.path.dirname(OUT), exist_ok=True)
     lib.write_gds(OUT)

@@ -82,11 +82,27 @@ typical (tt, 1.20 V, 27 C), slow (ss, 1.14 V, 85 C), slow_cold (ss, 1.14 V, -40 
 | rx transients settled: gain change between two 10 MHz periods (project row) | at most 0.05 dB | 0.012 dB | 0.039 dB (slow) | transistors, canceller extracted |
 | antenna port: source resistance, NF of a 50 ohm load at 290 K (bench self-checks) | 50 ohm, 3.01 dB | 50.0 ohm, 3.010 dB | the same at every corner | bench |
 
-Other figures of the same run: the drawn canceller takes 0.070 mm2 (69,872 um2) and carries 7.07 pF
-of extracted wiring capacitance in all, 0.32 pF of it on rfp; DRC clean in the kit's KLayout deck,
-LVS 536 devices and 17 ports matched. Its full scale in the front end is 4.13 mA (R) and 4.23 mA (C)
-at typical, 89.0 deg apart, so -10 dBm of leakage is 0.75 of full scale (0.79 to 0.85 at the other
-corners). A search takes at most 46 readings; NF with codes zero is 2.70 dB at typical and 3.31 dB
+Other figures of the same run: the first drawing of the canceller took 0.070 mm2 (69,872 um2) and
+carried 7.07 pF of extracted wiring capacitance in all, 0.32 pF of it on rfp. Its full scale in the
+front end was 4.13 mA (R) and 4.23 mA (C) at typical, 89.0 deg apart, so -10 dBm of leakage was 0.75
+of full scale (0.79 to 0.85 at the other corners).
+
+The canceller has since been drawn again (commit 91c971f; design notes, "Second drawing"): TopMetal1
+replica row buses fed from TopMetal2 spines, at most 0.80 ohm from the txp or txm pin to the farthest
+unit at the high corner's sheet resistance; a gnd return strap apart from the tap ring; grounded
+shields between the buses, the enable channel and rfp; one tab for each MIM bottom plate; no metal
+fill over the arrays and the rfp trunk. `signoff run signoff/canceller.toml` on that commit: SIGNOFF
+PASS, DRC clean in the kit's KLayout deck, LVS 536 devices and 17 ports matched, 0.087 mm2
+(87,319 um2), 7.97 pF of extracted wiring capacitance in all, 0.343 pF of it on rfp, full scale
+3.625 to 4.403 mA (R) and 3.638 to 4.528 mA (C) over the four corners. The figures of the table
+above are from the first drawing; on the second, `signoff sim signoff/ishcan.toml BENCH --corner
+typical` on 91c971f gave: cancel 30.30 dB (least of five mismatch samples 30.24 dB), width 24.96 MHz
+at 15 dB and 12.81 MHz at 20 dB, full scale 3.99 mA (R) and 4.09 mA (C) 89.07 deg apart, -10 dBm at
+0.775 of full scale, at most 40 readings a search; nf 4.32 dB, S11 -12.66 dB, NF with codes zero
+2.69 dB; model 0.153 dB and 1.59 deg, search within one LSB on 100% of 200 draws. At slow (the same
+command with `--corner slow`): cancel 29.52 dB (least sample 29.44 dB), width 24.00 MHz at 15 dB,
+-10 dBm at 0.885 of full scale; nf 5.03 dB, S11 -13.97 dB. The other rows have not been run on the
+second drawing yet. A search takes at most 46 readings; NF with codes zero is 2.70 dB at typical and 3.31 dB
 at slow; power is 17.2 to 23.8 mW at the other corners. In the rx transients the trimmed code is
 loaded through trim_reg, synthesised for the kit's standard cells, and read back at the canceller's
 pins at every corner (R +23 C +5 at typical, R -20 C -6 at fast). The four planted faults are
@@ -103,7 +119,8 @@ In the same clean clone after that run, `make trim CORNER=slow` found R +6 C -21
 in 34 readings, and `make trim CORNER=slow TARGET=model` found the same code on the model.
 
 ![The drawn canceller: decode and group drivers at the left, the C array below and the R array above,
-the rfp trunk down the middle](doc/canceller_layout.png)
+the rfp trunk down the middle, the txp and txm spines and the gnd return strap at the right; hatched
+frames mark the no-fill areas](doc/canceller_layout.png)
 
 ## Set-up and use
 

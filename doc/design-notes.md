@@ -203,6 +203,80 @@ another deck is named.
   capacitor 2.7 pF, -8.50 dB; 3.3 pF, -10.59 dB with NF 4.98 dB; 3.5 pF, -11.29 dB at fast and
   -14.80 dB at slow with NF 5.01 dB at slow. Fix: the input capacitor is 3.5 pF (48.5 um square).
 
+### Second drawing (review L1 to L5)
+
+Figures below are from `signoff run signoff/canceller.toml` on commit 91c971f (after) and on
+d6fe1fb (before, the first drawing), and from `python3 layout/couplings.py` on each run's extracted
+netlist (`build/signoff/canceller/netlists/canceller.spice`); the tries in between were
+`signoff run signoff/canceller.toml --only lvs,pex,drc` on the working tree.
+
+- **The replica reached the units through about 48 ohm** (review L1, P5). The first drawing fed
+  1.2 um Metal5 spines from one end (about 27 ohm) into 0.5 um Metal4 row buses (about 21 ohm more
+  to the farthest C tab): both DACs about 5% low and C turned 6 deg off orthogonal from R. Extraction
+  is capacitance only, so no row showed it. Cause: narrow low metals; below the MIMs the top-plate
+  straps fill TopMetal1, so no wide bus fitted there. Fix: 6 um TopMetal1 row buses above the MIMs
+  (C rows, pitch 24 to 31.2 um) and over the resistor bodies (R rows), each joined by 18 TopVia2
+  cuts to a 12 um TopMetal2 spine at the right edge; the txp and txm pins sit at the middle of the
+  span of row buses. Squares (printed by `layout/canceller.py` from its coordinates): txp, spine
+  154 um / 12 um = 12.8 sq TopMetal2 and farthest row bus 127 um / 6 um = 21.2 sq TopMetal1; txm
+  (the outer spine), 12.2 sq and 23.7 sq. At the process specification's maximum (RSTM2 14.5,
+  RSTM1 21 mohm/sq, RTV2 2.2 ohm a cut): txp 0.186 + 0.445 + 0.122 = 0.75 ohm, txm 0.177 + 0.498 +
+  0.122 = 0.80 ohm from pin to farthest unit; with the metals' temperature coefficients (3700 and
+  3800 ppm/K) at 85 C, txm is 0.95 ohm. Each unit's own via stack (two cuts a level) is in series
+  with its unit alone and is not counted. Cost: the replica lines carry more capacitance, txp 209
+  to 484 fF and txm 216 to 505 fF in all (to gnd 96 to 280 and 300 fF, txp to txm 80 to 169 fF),
+  so the replica's nodes sag a little more: canceller_fs at typical 4.127 to 3.993 mA (R) and
+  4.232 to 4.089 mA (C), R to C 89.00 to 89.07 deg; the least full scale of the four corners is
+  3.625 mA (R at slow), in 2.88 to 5.76.
+- **The DAC's return current ran in the substrate tap ring** (L4). About 2.9 mA returned on 0.5 um
+  Metal3 lines into one side of the Metal1/Metal2 ring, about 60 mV of TX on every unit's tap. Fix:
+  each row's return line is 2.05 um of Metal3 over the switches (170 um, 83 sq, 8.5 ohm at
+  103 mohm/sq end to end) into a 6 um Metal3 and Metal4 strap beyond the spines (Via3 every 1 um in
+  two columns), which meets the tap ring only at the gnd port (the gnd label on the strap, one
+  Metal2 bar to the ring). With 2.9 mA spread over the four rows of one array: about 3.7 mV along
+  the farthest row line (its lead 2.6 ohm carrying 0.73 mA, and half its 4.8 ohm under the units)
+  and 3.1 mV along the strap (170 um, 14 sq of the two layers in parallel, 1.5 ohm), about 7 mV at
+  the farthest unit's tap.
+- **TX rode on the switch gates, and the logic lines loaded rfp** (L2). Fix: a grounded Metal4
+  shield under each C row's buses over the next row's enable channel, a Metal4 track between each R
+  row's buses and the next channel, and a 0.2 um grounded Metal3 track between the top enable line
+  and each row's rfp line. txm to cp4 8.125 to 0.081 fF, rfp to cmb0 15.045 to 0.105 fF, rfp to
+  rmb0 12.701 to 0.149 fF; TX to all enable lines 23.6 to 2.7 fF, rfp to them 39.5 to 10.6 fF. The
+  rfp shield costs capacitance to gnd: 0.3 um at 0.41 um from rfp read 394 fF on rfp in all, 0.2 um
+  at 0.62 um 366 fF, no shield 344 fF; with rfp's row line moved 0.4 um up the switches, away from
+  the shield, 343 fF. rfp's wiring capacitance is 321 fF before and 343 fF after (to gnd 115 to
+  155, to enable lines 39.5 to 10.6, to txp and txm 2.2 to 14.3 fF; to the branch nodes unchanged).
+- **Positive and negative C codes saw different couplings** (L3). Fix: one Metal5 tab a bottom
+  plate, up to its own bus; the top-plate straps go down to the switches and cross no bus; a
+  grounded TopMetal1 track between the top plates and the buses. First try: the lower row's upper
+  bus (txm) reached the next row's top-plate straps, 0.064 fF onto both branches, so TX+ read 0.309
+  to 0.393 fF (own bus less the other) against TX- 0.371 to 0.458. A second grounded TopMetal1 track
+  between each row's upper bus and the next row's straps, in two halves clear of the rfp trunk's
+  via; and the bus order swapped in alternate rows and the strap moved out from under the txp
+  spine, so that txp and txm are loaded alike (to gnd 293 against 334 fF before, 280 and 300 after). Now each TX+ node reads 0.422 to 0.427 fF to txp and 0.028 to 0.053 fF
+  to txm, each TX- node 0.422 to 0.427 fF to txm and 0.028 to 0.053 fF to txp: own less other 0.369
+  to 0.398 fF in both branches (before: TX+ 0.534 to 0.557, TX- 0.317 to 0.341). The 0.42 fF is
+  the bottom plate's own edge beyond the MIM, alike in every unit.
+- **The kit's per-layer no-fill layers broke Magic's extraction** (L5). With Activ, GatPoly and
+  metal no-fill (x/23) over the arrays, LVS found none of the 62 rppd and 578 NMOS against 330;
+  with the metal ones alone LVS matched but the extraction read 3480 fF of wiring in all and 15 fF
+  on rfp, against 8024 and 391 fF on the same drawing without them, and signoff's pex still passed.
+  Cause: Magic reads the x/23 layers as obstruction types. Fix: NoMetFiller (160/0, "exclude all
+  metal filler" in the kit's layer table), which Magic reads as a fill block, over both arrays and
+  the rfp trunk: the extraction is the same to the digit with or without it. Activ and GatPoly fill
+  are not blocked.
+- The second drawing takes 87,319 um2 (69,872 before): the C pitch for the buses (the R array and
+  its decode moved up 26 um) and the spines and the strap at the right edge (30.5 um).
+- Receiver rows on the second drawing, `signoff sim signoff/ishcan.toml BENCH --corner CORNER` on
+  91c971f, with the first drawing's figures of the CI run of d44d76b in brackets. Typical: cancel
+  30.30 dB (29.72), least of five mismatch samples 30.24 dB (29.53), width 24.96 MHz at 15 dB
+  (22.44) and 12.81 MHz at 20 dB (10.42), -10 dBm at 0.775 of full scale (0.75); nf 4.32 dB
+  (4.295), S11 -12.66 dB (-13.18), NF at codes zero 2.69 dB (2.70); model 0.153 dB (0.164) and
+  1.59 deg (1.468), 100% of 200 draws within one LSB. Slow: cancel 29.52 dB, least sample 29.44 dB
+  (31.24), width 24.00 MHz (23.44), -10 dBm at 0.885 of full scale; nf 5.03 dB (5.012), S11
+  -13.97 dB (-14.80). The MSB-size fault (`tests/faults/canceller_msb_cap_size.patch`) applied to a
+  copy of 91c971f and drawn: model_gain_error 1.047 dB at typical (limit 0.5 dB).
+
 ## Crossed corners
 
 Each block's shortest bench, run once outside CI at crossings of the specification's ranges that the
