@@ -101,8 +101,9 @@ at 15 dB and 12.81 MHz at 20 dB, full scale 3.99 mA (R) and 4.09 mA (C) 89.07 de
 0.775 of full scale, at most 40 readings a search; nf 4.32 dB, S11 -12.66 dB, NF with codes zero
 2.69 dB; model 0.153 dB and 1.59 deg, search within one LSB on 100% of 200 draws. At slow (the same
 command with `--corner slow`): cancel 29.52 dB (least sample 29.44 dB), width 24.00 MHz at 15 dB,
--10 dBm at 0.885 of full scale; nf 5.03 dB, S11 -13.97 dB. The other rows have not been run on the
-second drawing yet. A search takes at most 46 readings; NF with codes zero is 2.70 dB at typical and 3.31 dB
+-10 dBm at 0.885 of full scale; nf 5.03 dB, S11 -13.97 dB. At slow_cold: cancel 30.80 dB (least
+sample 30.69 dB), width 23.86 MHz. At fast: nf 3.56 dB, S11 -10.89 dB (-11.29 dB on the first
+drawing). The other rows have not been run on the second drawing yet. A search takes at most 46 readings; NF with codes zero is 2.70 dB at typical and 3.31 dB
 at slow; power is 17.2 to 23.8 mW at the other corners. In the rx transients the trimmed code is
 loaded through trim_reg, synthesised for the kit's standard cells, and read back at the canceller's
 pins at every corner (R +23 C +5 at typical, R -20 C -6 at fast). The four planted faults are

@@ -274,7 +274,9 @@ netlist (`build/signoff/canceller/netlists/canceller.spice`); the tries in betwe
   (4.295), S11 -12.66 dB (-13.18), NF at codes zero 2.69 dB (2.70); model 0.153 dB (0.164) and
   1.59 deg (1.468), 100% of 200 draws within one LSB. Slow: cancel 29.52 dB, least sample 29.44 dB
   (31.24), width 24.00 MHz (23.44), -10 dBm at 0.885 of full scale; nf 5.03 dB (5.012), S11
-  -13.97 dB (-14.80). The MSB-size fault (`tests/faults/canceller_msb_cap_size.patch`) applied to a
+  -13.97 dB (-14.80). Slow_cold: cancel 30.80 dB, least sample 30.69 dB (26.95), width 23.86 MHz
+  (22.70). Fast: nf 3.56 dB (3.482), S11 -10.89 dB (-11.29): the stretch row's worst corner lost
+  0.40 dB to the 22 fF more on rfp, and is still met. The MSB-size fault (`tests/faults/canceller_msb_cap_size.patch`) applied to a
   copy of 91c971f and drawn: model_gain_error 1.047 dB at typical (limit 0.5 dB).
 
 ## Crossed corners
