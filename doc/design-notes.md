@@ -253,8 +253,8 @@ netlist (`build/signoff/canceller/netlists/canceller.spice`); the tries in betwe
   to 0.393 fF (own bus less the other) against TX- 0.371 to 0.458. A second grounded TopMetal1 track
   between each row's upper bus and the next row's straps, in two halves clear of the rfp trunk's
   via; and the bus order swapped in alternate rows and the strap moved out from under the txp
-  spine, so that txp and txm are loaded alike (to gnd 293 against 334 fF before, 280 and 300 after). Now each TX+ node reads 0.422 to 0.427 fF to txp and 0.028 to 0.053 fF
-  to txm, each TX- node 0.422 to 0.427 fF to txm and 0.028 to 0.053 fF to txp: own less other 0.369
+  spine, so that txp and txm are loaded alike (to gnd 293 against 334 fF before, 280 and 300
+  after). Now each TX+ node reads 0.422 to 0.427 fF to txp and 0.028 to 0.053 fF to txm, each TX- node 0.422 to 0.427 fF to txm and 0.028 to 0.053 fF to txp: own less other 0.369
   to 0.398 fF in both branches (before: TX+ 0.534 to 0.557, TX- 0.317 to 0.341). The 0.42 fF is
   the bottom plate's own edge beyond the MIM, alike in every unit.
 - **The kit's per-layer no-fill layers broke Magic's extraction** (L5). With Activ, GatPoly and
@@ -276,8 +276,9 @@ netlist (`build/signoff/canceller/netlists/canceller.spice`); the tries in betwe
   (31.24), width 24.00 MHz (23.44), -10 dBm at 0.885 of full scale; nf 5.03 dB (5.012), S11
   -13.97 dB (-14.80). Slow_cold: cancel 30.80 dB, least sample 30.69 dB (26.95), width 23.86 MHz
   (22.70). Fast: nf 3.56 dB (3.482), S11 -10.89 dB (-11.29): the stretch row's worst corner lost
-  0.40 dB to the 22 fF more on rfp, and is still met. The MSB-size fault (`tests/faults/canceller_msb_cap_size.patch`) applied to a
-  copy of 91c971f and drawn: model_gain_error 1.047 dB at typical (limit 0.5 dB).
+  0.40 dB, the match having moved with 22 fF more on rfp, and is still met. The MSB-size fault
+  (`tests/faults/canceller_msb_cap_size.patch`) applied to a copy of 91c971f and drawn:
+  model_gain_error 1.047 dB at typical (limit 0.5 dB).
 
 ## Crossed corners
 
