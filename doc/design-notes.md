@@ -254,8 +254,9 @@ netlist (`build/signoff/canceller/netlists/canceller.spice`); the tries in betwe
   between each row's upper bus and the next row's straps, in two halves clear of the rfp trunk's
   via; and the bus order swapped in alternate rows and the strap moved out from under the txp
   spine, so that txp and txm are loaded alike (to gnd 293 against 334 fF before, 280 and 300
-  after). Now each TX+ node reads 0.422 to 0.427 fF to txp and 0.028 to 0.053 fF to txm, each TX- node 0.422 to 0.427 fF to txm and 0.028 to 0.053 fF to txp: own less other 0.369
-  to 0.398 fF in both branches (before: TX+ 0.534 to 0.557, TX- 0.317 to 0.341). The 0.42 fF is
+  after). Now each TX+ node reads 0.422 to 0.427 fF to txp and 0.028 to 0.053 fF to txm, each TX-
+  node 0.422 to 0.427 fF to txm and 0.028 to 0.053 fF to txp: own less other 0.369 to 0.398 fF in
+  both branches (before: TX+ 0.534 to 0.557, TX- 0.317 to 0.341). The 0.42 fF is
   the bottom plate's own edge beyond the MIM, alike in every unit.
 - **The kit's per-layer no-fill layers broke Magic's extraction** (L5). With Activ, GatPoly and
   metal no-fill (x/23) over the arrays, LVS found none of the 62 rppd and 578 NMOS against 330;
