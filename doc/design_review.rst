@@ -214,42 +214,44 @@ stands in the design.
        ``tia_bias_q_ua``; row loop_stability; the model's TIA range
      - built
    * - L1
-     - The replica reached the units through about 27 ohm of Metal5 spine fed from one end and
-       about 21 ohm of Metal4 row bus: both DACs about 5% low and C turned 6 deg from R, shown by no
-       row, as the extraction holds capacitance only.
+     - The replica reached the units through about 48 ohm of narrow Metal5 spine and Metal4 row bus:
+       both DACs about 5% low and C 6 deg off orthogonal from R, which a C-only extraction hides.
      - high
-     - Row buses on TopMetal1 above the MIMs, fed from wide spines between the arrays: at most
-       1 ohm from pin to the farthest unit at the high corner's sheet resistance.
-     - design notes (the squares); rows fs_r, fs_c at every corner
-     - STATE_L1
+     - TopMetal1 row buses above the MIMs, TopMetal2 spines fed at the middle: at most 0.80 ohm pin to
+       farthest unit at the high corner, 0.95 ohm at 85 C.
+     - squares and resistance printed by ``layout/canceller.py``, in the design notes; canceller_fs
+     - built
    * - L2
-     - The enable channel ran 0.34 um from the txm bus (txm to cp4 8.1 fF, onto a line that gates
-       16 rfp switches), and logic lines loaded rfp (rfp to cmb0 15.0 fF, to rmb0 12.7 fF).
+     - TX rode on the switch gates (txm to cp4 8.1 fF) and the enable lines loaded rfp (rfp to cmb0
+       15.0 fF, to rmb0 12.7 fF).
      - medium
-     - Grounded shields between bus and channel and between channel and rfp.
-     - those couplings read from the extracted netlist before and after (design notes)
-     - STATE_L2
+     - Grounded shields: Metal4 under the buses over the next enable channel, Metal3 between the
+       channel and rfp: 0.081, 0.105 and 0.149 fF; rfp's wiring 321 to 343 fF.
+     - ``layout/couplings.py`` on the extracted netlist, before and after (design notes)
+     - built
    * - L3
-     - Positive and negative C codes saw different couplings: the TX+ node 0.600 fF to txp and
-       0.066 fF to txm, the TX- node 0.492 fF to txm and 0.175 fF to txp (0.2 LSB at full scale).
+     - A C unit's TX+ node coupled 0.534 fF more to its own bus than to the other, its TX- node
+       0.317 fF: positive and negative C codes differed by about 0.2 LSB at full scale.
      - medium
-     - The two branches of a C unit cross the replica buses alike.
-     - the same couplings from the extracted netlist (design notes)
-     - STATE_L3
+     - One tab for each bottom plate, top-plate straps crossing no bus, TopMetal1 shields: both
+       branches 0.369 to 0.398 fF.
+     - ``layout/couplings.py``
+     - built
    * - L4
-     - The DAC's return current, about 2.9 mA, ran into the substrate tap ring: about 60 mV of TX
-       on every unit's substrate tap beside rfp.
+     - The DAC's return current ran in the substrate tap ring, about 60 mV of TX on every unit's tap.
      - medium
-     - A wide return strap from the gnd-side switches to the gnd port, apart from the tap ring.
-     - design notes; the drawn gnd wiring
-     - STATE_L4
+     - Wide row return lines into a Metal3 and Metal4 strap that meets the ring only at the gnd port:
+       about 7 mV.
+     - design notes (squares); LVS of the drawn canceller
+     - built
    * - L5
-     - No no-fill layer was drawn, so chip fill could land on the arrays and move the rfp
-       capacitance that the match was centred on.
+     - No fill exclusion over the arrays: chip fill could move the rfp capacitance the match was
+       centred on.
      - low
-     - The kit's no-fill layers over both arrays and the rfp trunk.
-     - the layer in the drawn GDS
-     - STATE_L5
+     - NoMetFiller over both arrays and the rfp trunk (the per-layer no-fill layers break Magic's
+       extraction).
+     - the layer in the drawn GDS; design notes
+     - built
    * - P1
      - A d_cosim register dies after an operating point in the same process: libvvp complains
        only on stderr, and both transients then run at codes zero.
@@ -285,4 +287,4 @@ stands in the design.
      - medium
      - Row buses on TopMetal1 above the MIMs (L1); L3 restated as equal crossings.
      - as L1
-     - STATE_L1
+     - built
