@@ -56,9 +56,13 @@ def top_level_guesses(vdd, netlist):
 
 
 def register_sources(code, vdd, reset, clock):
-    """The code sources and trim_reg's reset, clock and load, on the nodes that cosim_lines bridges."""
+    """The code sources and trim_reg's reset, clock and load, on the nodes that cosim_lines bridges.
+    Every code bit starts at its complement and takes its level at 0.5 ns, so that each reaches the
+    logic as an event after the operating point (once, under load, a bit held from time zero was
+    loaded wrong; design notes)."""
     levels = pins(code, vdd)
-    return [*(f"{source} {pin}_in 0 dc {levels[source]:g}" for source, pin in zip(SOURCES, CODE_PINS)),
+    return [*(f"{source} {pin}_in 0 pwl(0 {vdd - levels[source]:g} 0.5n {vdd - levels[source]:g} 0.6n {levels[source]:g})"
+              for source, pin in zip(SOURCES, CODE_PINS)),
             f"vtrst trst_n 0 {reset}", f"vtclk tclk 0 {clock}", f"vtload tload 0 {vdd}"]
 
 
@@ -68,6 +72,14 @@ def register_lines(code, vdd, image):
     point is at codes zero, as in reset."""
     return [*register_sources(code, vdd, f"pwl(0 0 1n 0 1.1n {vdd})", f"pwl(0 0 2n 0 2.1n {vdd})"),
             *cosim_lines(image, ["tclk", "trst_n", "tload", *(f"{pin}_in" for pin in CODE_PINS)], CODE_PINS, vdd)]
+
+
+def register_image(register):
+    """The image that the register lines give d_cosim; lines without one raise."""
+    found = re.findall(r'd_cosim\b.*\bsim_args=\["([^"]+)"\]', "\n".join(register))
+    if len(found) != 1:
+        raise SystemExit(f"{len(found)} d_cosim images in the register's lines, not one")
+    return found[0]
 
 
 def codes_zero_lines(vdd):
@@ -205,10 +217,17 @@ def trusted_drop(off, on, limit=SETTLE_LIMIT_DB):
 VVP_COMPLAINT = re.compile(r"(?i)vvp|icarus|can not be reused|unable|no such file|error")
 
 
-def start_register(session, stderr_path, code, vdd, until=STOP, stop=LOAD_CHECK):
+def start_register(session, stderr_path, code, vdd, image, until=STOP, stop=LOAD_CHECK):
     """Run the transient to stop, then stop the bench unless trim_reg has loaded code onto the
     canceller's pins: libvvp runs once in a process and writes its complaints to the process's
-    stderr, not to the session, so a register that failed to load shows only there and at the pins."""
+    stderr, not to the session, so a register that failed to load shows only there and at the pins.
+    A second analysis, or an image that is not there, can leave the simulator waiting on libvvp for
+    good, so both stop the bench before the transient starts."""
+    if session.current_plot() != "const":
+        raise SystemExit(f"an analysis ({session.current_plot()}) has already run in this process, which holds "
+                         "trim_reg in d_cosim: libvvp runs once in a process")
+    if not os.access(image, os.R_OK):
+        raise SystemExit(f"trim_reg's image {image} cannot be read")
     session.command(f"stop when time > {stop:g}")
     session.command(f"tran {STEP:g} {until:g} 0 {2 * STEP:g}")
     complaints = [line for line in pathlib.Path(stderr_path).read_text(errors="replace").splitlines()
@@ -246,7 +265,7 @@ def run_transient(name, code, tx, replica, netlist, register, solved_guesses, co
     session = Session(path, os.path.join(folder, f"{name}.ngspice.log"))
     session.command("set xtrtol=7")
     session.command(f"save bbi_p bbi_m bbq_p bbq_m xdut.rfp i(vsup) {' '.join(CODE_PINS)} {' '.join(TIA_BIAS.values())}")
-    loaded = start_register(session, stderr_path, code, vdd, stop)
+    loaded = start_register(session, stderr_path, code, vdd, register_image(register), stop)
     session.command("delete all")
     session.command("resume")
     time = session.vector("time")

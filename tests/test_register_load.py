@@ -26,7 +26,7 @@ session = Session("deck.sp")
 session.command("set xtrtol=7")
 if mode == "twice":
     session.command("tran 10p 1n")
-print("loaded", rx.start_register(session, "stderr.log", code, 1.2, until=5e-9), flush=True)
+print("loaded", rx.start_register(session, "stderr.log", code, 1.2, image, until=5e-9), flush=True)
 """
 
 
@@ -37,11 +37,11 @@ def run(mode, folder):
 
 def test_the_register_loads_its_code_before_the_run_goes_on(tmp_path):
     result = run("good", tmp_path)
-    assert result.returncode == 0, result.stdout + result.stderr
+    assert result.returncode == 0, result.stdout + result.stderr + (tmp_path / "stderr.log").read_text()
     assert "loaded (5, -3)" in result.stdout
 
 
-@pytest.mark.parametrize("mode, complaint", [("missing", "Unable to open"), ("twice", "already run")])
+@pytest.mark.parametrize("mode, complaint", [("missing", "cannot be read"), ("twice", "already run in this process")])
 def test_a_register_that_cannot_load_stops_the_bench(tmp_path, mode, complaint):
     result = run(mode, tmp_path)
     assert result.returncode != 0

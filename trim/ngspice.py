@@ -114,6 +114,10 @@ class Session:
         data = np.ctypeslib.as_array(ctypes.cast(info.complex, ctypes.POINTER(ctypes.c_double)), (2 * info.length,))
         return data[0::2] + 1j * data[1::2]
 
+    def current_plot(self):
+        """The name of the current plot: const until an analysis has run."""
+        return self.lib.ngSpice_CurPlot().decode()
+
     def value(self, expression):
         """A scalar expression, evaluated by ngspice's own print."""
         printed = self.command(f"print {expression}")

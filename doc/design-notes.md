@@ -476,12 +476,22 @@ not a test of the stuck state.
   can be checked before the long run, with `stop when time > 4n`; `resume` then stopped again at the
   next timepoint, as the condition still held. Fix: `delete all` before `resume`; the run then goes
   on to its end in the same analysis.
+- **trim_reg in d_cosim loaded R +4 for R +5** (`tests/test_register_load.py`, four runs in a row
+  within about five minutes while the machine ran twelve simulations at once; 55 runs after that,
+  25 of them beside eight busy processes, loaded R +5 every time). The wrong bit was one that its
+  source held at 1.2 V from time zero; the cause was not found. The bench's check at 4 ns stopped
+  the run, as it should. Change: every code bit now starts at its complement and takes its level at
+  0.5 ns, inside the reset, so each reaches the logic as an event after the operating point; 40 runs,
+  four at a time at a load of 15, loaded the code every time (the same test's deck).
+- **A second analysis in a process that holds the register hung it** (the first cut of the test's
+  "twice" case: 2 of 20 runs waited for good inside d_cosim, the simulator and libvvp each waiting on
+  the other, gdb on the stuck process). libvvp's "already run" on stderr came too late to be read.
+  Fix: the bench refuses to start the transient where an analysis has already run in the session,
+  or where the register's image cannot be read, before d_cosim is stepped.
 - **A register image that could not be opened hung its process** (the first cut of
-  `tests/test_register_load.py`, 300 s time-out, only under pytest). Cause: with its input file
-  missing, libvvp waited on the process's standard input, which pytest leaves open (an empty standard
-  input ends the wait at once). Fix: the test's processes get an empty standard input, as the
-  bench's worker processes have; the missing image then stops the bench at once, from the complaint
-  on stderr.
+  `tests/test_register_load.py`, 300 s time-out, once under pytest). It did not come back once the
+  test's processes had an empty standard input, but the "twice" case above showed the same kind of
+  wait; the bench now checks that the image can be read before the transient starts.
 
 ## CI time
 
