@@ -5,7 +5,7 @@ CORNER ?= typical
 PYTHON ?= python3
 GDS := build/layout/canceller.gds
 
-.PHONY: deps typical corners trim test check gmid layout gds datasheet
+.PHONY: deps typical corners trim test check gmid layout gds datasheet convergence
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -21,6 +21,10 @@ typical: gds
 # every corner and the canceller's mismatch samples: the whole sign-off
 corners: gds
 	signoff run $(CONFIG)
+
+# the rx transients' tenfold step-control test at typical and slow (hours; design notes, gain-drop convergence)
+convergence: gds
+	signoff sim $(CONFIG) rx_convergence --corner typical,slow
 
 # the production search at one corner, on the transistors or (TARGET=model) on the real-number model
 TARGET ?= transistors

@@ -202,7 +202,8 @@ stands in the design.
        G_off - G_on printed beside the drop.
      - bench rx_convergence at typical and slow, recorded in the design notes; rx bench:
        ``gain_diff_db``
-     - STATE_B1
+     - open: TX off passes at reltol 1e-3 (0.014 dB typical, 0.006 dB slow); TX on at 1e-4 moved
+       0.066 and 0.025 dB, and stands in ``signoff/pending`` (rx-step-control)
    * - B2
      - The TIA's reference mirror was cut with its output at 0.35 V, but the pin is the TIA's
        diode at 0.50 to 0.60 V: the TIAs ran 18.2 to 20.6 uA against 20 uA, and the loops, TIA
@@ -273,14 +274,14 @@ stands in the design.
      - medium
      - Budget written with its packing; where it cannot fit, ci-time stays open with its figure.
      - ``.ci/run`` wall time and core count; each bench's ngspice time
-     - STATE_P3
+     - open: the CI run of 4679741 took 94 min 44 s; ci-time stands in ``signoff/pending``
    * - P4
      - A larger desired tone cannot lower the transient's error, which comes through the tone and
        scales with it.
      - medium
      - The step control of each transient chosen by the tenfold test.
      - the convergence runs (design notes)
-     - STATE_P4
+     - open, with B1
    * - P5
      - Wide spines alone could not reach the 1 ohm feed: the Metal4 row buses leave about 20 ohm,
        and at the bus height the MIM top plates fill TopMetal1.

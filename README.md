@@ -50,74 +50,71 @@ TX- branches (r_s = 1). C likewise.
 
 ## Results
 
-All figures are from the CI run of commit d44d76b (`.ci/run` in a clean clone with an empty HOME:
-`signoff run` on `signoff/canceller.toml` and on `signoff/ishcan.toml`, SIGNOFF PASS on both; 60
-minutes 43 seconds of wall time on 8 cores). The datasheet, `doc/datasheet.md`, is generated from
-that run by `make datasheet` and holds every row at every corner with its margin. The canceller is
-simulated from its drawn layout, extracted
-with wiring capacitance; the balun, LNTA, mixer, LO generator, TIAs and bias are schematics with
-estimated wire loads (signoff marks each row "met on the schematic" for that reason). Corners:
-typical (tt, 1.20 V, 27 C), slow (ss, 1.14 V, 85 C), slow_cold (ss, 1.14 V, -40 C), fast (ff, 1.26 V,
--40 C); passives follow (wcs at the slow corners, bcs at fast).
+All figures are from the CI run of commit 4679741 (`.ci/run` in a clean clone with an empty HOME:
+`signoff run` on `signoff/canceller.toml` and on `signoff/ishcan.toml`, SIGNOFF PASS on both; 94
+minutes 44 seconds of wall time on 8 cores, with four other simulations of the convergence test on
+the same machine). The datasheet, `doc/datasheet.md`, is generated from that run by `make datasheet`
+and holds every row at every corner with its margin. The canceller is simulated from its drawn
+layout, extracted with wiring capacitance; the balun, LNTA, mixer, LO generator, TIAs and bias are
+schematics with estimated wire loads (signoff marks each row "met on the schematic" for that reason).
+Corners: typical (tt, 1.20 V, 27 C), slow (ss, 1.14 V, 85 C), slow_cold (ss, 1.14 V, -40 C), fast
+(ff, 1.26 V, -40 C); passives follow (wcs at the slow corners, bcs at fast).
 
 | row | limit | typical | worst corner | source |
 |---|---|---|---|---|
-| cancellation at 1.1 GHz after trim, typical | at least 25 dB | 29.7 dB | | extracted canceller |
-| cancellation, every corner, 5 mismatch samples each | at least 22 dB | 29.5 dB (least sample) | 26.95 dB (slow_cold, sample 2) | extracted canceller |
-| width with at least 15 dB of cancellation | at least 15 MHz | 22.4 MHz | 22.4 MHz (typical) | extracted canceller |
-| width with at least 20 dB of cancellation (stretch, typical) | at least 10 MHz | 10.4 MHz | | extracted canceller |
-| conversion gain, antenna to baseband I, 1.21 GHz in, 1.2 GHz LO | at least 20 dB | 27.5 dB | 26.9 dB (slow) | transistors, canceller extracted, code through trim_reg |
-| gain drop with -10 dBm of leakage, trimmed | at most 1 dB | 0.07 dB | 0.17 dB (slow) | transistors, canceller extracted, code through trim_reg |
-| NF of the LNTA at the trimmed codes, 1.2 GHz (.noise estimate) | at most 5.5 dB | 4.30 dB | 5.01 dB (slow) | transistors, canceller extracted |
-| power, typical | at most 24 mW | 20.5 mW | | transistors, canceller extracted, code through trim_reg |
-| S11 at 1.2 GHz, trimmed codes (stretch) | at most -10 dB | -13.2 dB | -11.3 dB (fast) | transistors, canceller extracted |
-| least phase margin of every feedback loop | at least 45 deg | 66.3 deg | 61.5 deg (fast, TIA CMFB) | schematic |
-| model agreement (gain, phase) and search accuracy over 200 draws | 0.5 dB, 3 deg, 95% | 0.164 dB, 1.47 deg, 100% | 0.190 dB (fast), 1.57 deg (slow), 100% at every corner | model, parameters from block simulations with the extracted canceller |
+| cancellation at 1.1 GHz after trim, typical | at least 25 dB | 30.3 dB | | extracted canceller |
+| cancellation, every corner, 5 mismatch samples each | at least 22 dB | 30.24 dB (least sample) | 27.6 dB (fast, sample 3) | extracted canceller |
+| width with at least 15 dB of cancellation | at least 15 MHz | 24.96 MHz | 22.43 MHz (fast) | extracted canceller |
+| width with at least 20 dB of cancellation (stretch, typical) | at least 10 MHz | 12.8 MHz | | extracted canceller |
+| conversion gain, antenna to baseband I, 1.21 GHz in, 1.2 GHz LO | at least 20 dB | 27.51 dB | 26.95 dB (slow) | transistors, canceller extracted, code through trim_reg in d_cosim |
+| gain drop with -10 dBm of leakage, trimmed (G_off - G_on beside it) | at most 1 dB | 0.038 dB (+0.038) | 0.062 dB (slow, -0.062) | transistors, canceller extracted, code through trim_reg in d_cosim; uncertain by about 0.07 dB (below) |
+| NF of the LNTA at the trimmed codes, 1.2 GHz (.noise estimate) | at most 5.5 dB | 4.32 dB | 5.03 dB (slow) | transistors, canceller extracted |
+| power, typical | at most 24 mW | 20.71 mW | | transistors, canceller extracted, code through trim_reg in d_cosim |
+| S11 at 1.2 GHz, trimmed codes (stretch) | at most -10 dB | -12.66 dB | -10.89 dB (fast) | transistors, canceller extracted |
+| least phase margin of every feedback loop | at least 45 deg | 66.3 deg | 61.5 deg (fast, TIA CMFB) | schematic, TIA biased from the bias cell |
+| model agreement (gain, phase) and search accuracy over 200 draws | 0.5 dB, 3 deg, 95% | 0.153 dB, 1.59 deg, 100% | 0.164 dB (fast), 1.66 deg (slow), 100% at every corner | model, parameters from block simulations with the extracted canceller |
 | trim-code logic: failures of the Icarus bench around the model, outputs unknown after reset | 0, 0 | 0, 0 | | RTL and the model, its parameters from block simulations at typical |
 | trim-code logic in the kit's stock flow: route violations; setup and hold slack, 50 MHz, 5% derate | 0; at least 0 ns | 0; slow 15.08, 0.477 ns; fast 15.62, 0.198 ns | 0.198 ns (hold, fast) | routed, extracted |
-| canceller alone: full-scale Norton current, R and C | 2.88 to 5.76 mA | 4.13, 4.23 mA | 3.76 mA (R at slow, C at fast) | extracted canceller |
+| trim_reg on transistors: wrong bits after all ones, a reset across a clock edge and 24 codes (project row) | 0 | 0 | 0 at every corner | the kit's standard cells on transistors |
+| canceller alone: full-scale Norton current, R and C | 2.88 to 5.76 mA | 3.99, 4.09 mA | 3.62 mA (R at slow) | extracted canceller |
 | highest divider clock (project row) | at least 4.0 GHz | 5.25 GHz | 4.25 GHz (slow, slow_cold) | schematic |
-| TIA start-up from inputs and outputs at vdd (project row) | 1 | 1 | 1 at every corner | schematic |
+| TIA start-up from inputs and outputs at vdd (project row) | 1 | 1 | 1 at every corner | schematic, iref ramped into the bias cell |
 | DC loop gain of the LNTA's CMFB (project rows) | at least 30 dB | 46.9 dB | 45.9 dB (slow); 42.3 dB at ff, 85 C, 1.14 V | schematic |
-| rx transients settled: gain change between two 10 MHz periods (project row) | at most 0.05 dB | 0.012 dB | 0.039 dB (slow) | transistors, canceller extracted |
+| rx transients settled: gain change between two 10 MHz periods (project row) | at most 0.05 dB | 0.007 dB | 0.030 dB (slow) | transistors, canceller extracted |
 | antenna port: source resistance, NF of a 50 ohm load at 290 K (bench self-checks) | 50 ohm, 3.01 dB | 50.0 ohm, 3.010 dB | the same at every corner | bench |
 
-Other figures of the same run: the first drawing of the canceller took 0.070 mm2 (69,872 um2) and
-carried 7.07 pF of extracted wiring capacitance in all, 0.32 pF of it on rfp. Its full scale in the
-front end was 4.13 mA (R) and 4.23 mA (C) at typical, 89.0 deg apart, so -10 dBm of leakage was 0.75
-of full scale (0.79 to 0.85 at the other corners).
+The gain drop is the difference of a TX-off transient at ngspice's reltol 1e-3 and a TX-on transient
+at 1e-4. Tightened tenfold over the settling time and one period, the TX-off gain moved 0.014 dB at
+typical and 0.006 dB at slow, within the 0.02 dB that the step control must hold; the TX-on gain moved
+0.066 and 0.025 dB, so the TX-on setting does not yet pass and the drop is uncertain by about
+0.07 dB (bench `rx_convergence` on af727cc; design notes, gain-drop convergence; open in
+`signoff/pending`). At the tighter setting G_off - G_on was -0.013 dB at typical and -0.030 dB at
+slow: with the canceller trimmed, -10 dBm of leakage moves the desired gain by a few hundredths of a dB.
 
-The canceller has since been drawn again (commit 91c971f; design notes, "Second drawing"): TopMetal1
-replica row buses fed from TopMetal2 spines, at most 0.80 ohm from the txp or txm pin to the farthest
-unit at the high corner's sheet resistance; a gnd return strap apart from the tap ring; grounded
-shields between the buses, the enable channel and rfp; one tab for each MIM bottom plate; no metal
-fill over the arrays and the rfp trunk. `signoff run signoff/canceller.toml` on that commit: SIGNOFF
-PASS, DRC clean in the kit's KLayout deck, LVS 536 devices and 17 ports matched, 0.087 mm2
-(87,319 um2), 7.97 pF of extracted wiring capacitance in all, 0.343 pF of it on rfp, full scale
-3.625 to 4.403 mA (R) and 3.638 to 4.528 mA (C) over the four corners. The figures of the table
-above are from the first drawing; on the second, `signoff sim signoff/ishcan.toml BENCH --corner
-typical` on 91c971f gave: cancel 30.30 dB (least of five mismatch samples 30.24 dB), width 24.96 MHz
-at 15 dB and 12.81 MHz at 20 dB, full scale 3.99 mA (R) and 4.09 mA (C) 89.07 deg apart, -10 dBm at
-0.775 of full scale, at most 40 readings a search; nf 4.32 dB, S11 -12.66 dB, NF with codes zero
-2.69 dB; model 0.153 dB and 1.59 deg, search within one LSB on 100% of 200 draws. At slow (the same
-command with `--corner slow`): cancel 29.52 dB (least sample 29.44 dB), width 24.00 MHz at 15 dB,
--10 dBm at 0.885 of full scale; nf 5.03 dB, S11 -13.97 dB. At slow_cold: cancel 30.80 dB (least
-sample 30.69 dB), width 23.86 MHz. At fast: nf 3.56 dB, S11 -10.89 dB (-11.29 dB on the first
-drawing). The other rows have not been run on the second drawing yet. A search takes at most 46 readings; NF with codes zero is 2.70 dB at typical and 3.31 dB
-at slow; power is 17.2 to 23.8 mW at the other corners. In the rx transients the trimmed code is
-loaded through trim_reg, synthesised for the kit's standard cells, and read back at the canceller's
-pins at every corner (R +23 C +5 at typical, R -20 C -6 at fast). The four planted faults are
-caught: one canceller unit drawn on its neighbour group's enable lines (LVS of the drawn canceller),
-the TIA's start-up path disabled (start-up row at every corner), the sign bit of r_s reset to 1 in
-trim_reg (logic bench, 4 failures), and the C-DAC's MSB units drawn 3.47 um wide instead of 4.47 um
-(model_gain_error, 1.02 to 1.11 dB at the four corners, against 0.15 to 0.19 dB without the fault).
-One trim reading costs 0.62 to 0.70 s on the extracted canceller at typical (25 readings timed in one
-session on the netlists of a `signoff sim` run of commit 800ff8b), against 0.32 s on the schematic;
-the benches simulate the extracted canceller with each switch's two fingers as one device of m = 2,
-which takes 0.46 s (20 readings in one session, scratch deck on the netlists of the CI run of
-57ef2ee); at typical it reads the same .ac figures as the unmerged netlist.
-In the same clean clone after that run, `make trim CORNER=slow` found R +6 C -21 on the transistors
-in 34 readings, and `make trim CORNER=slow TARGET=model` found the same code on the model.
+Other figures of the same run. The TIAs get 20.00 uA at typical, 19.79 at slow, 19.76 at slow_cold
+and 20.24 at fast from the bias cell in the receiver's TX-off transient (against 18.2 to 20.6 uA
+before the bias cell's TIA mirror was cascoded; design notes, TIA). trim_reg, synthesised for the
+kit's standard cells, runs as gate-level logic in d_cosim in both rx transients, loads the trimmed code
+at 2 ns and is read back at the canceller's pins at 4 and 60 ns at every corner (R +23 C +7 at
+typical, R +26 C +6 at slow and slow_cold, R +20 C +8 at fast). Power is 17.6 to 23.8 mW at the other
+corners; NF with codes zero is 2.69 dB at typical. The rx transients took 29663 to 33519 timepoints
+(TX off, 29 to 34 min) and 67589 to 78146 (TX on, 59 to 64 min) a corner; a cancel run 5 to 15 min
+(the mismatch samples skip the width sweeps, which no row reads). The four planted faults are caught:
+one canceller unit drawn on its neighbour group's enable lines (LVS of the drawn canceller), the TIA's
+start-up path disabled (start-up row at every corner), the sign bit of r_s reset to 1 in trim_reg
+(logic bench), and the C-DAC's MSB units drawn 3.47 um wide instead of 4.47 um (model_gain_error).
+
+The canceller is drawn a second time (design notes, "Second drawing"): TopMetal1 replica row buses
+fed from TopMetal2 spines, at most 0.80 ohm from the txp or txm pin to the farthest unit at the high
+corner's sheet resistance; a gnd return strap apart from the tap ring; grounded shields between the
+buses, the enable channel and rfp; one tab for each MIM bottom plate; no metal fill over the arrays
+and the rfp trunk. It takes 0.087 mm2 (87,319 um2) and carries 7.97 pF of extracted wiring
+capacitance in all, 0.343 pF of it on rfp (`signoff run signoff/canceller.toml` on 91c971f); DRC
+clean in the kit's KLayout deck, LVS 536 devices and 17 ports matched. Its full scale in the front end
+is 3.99 mA (R) and 4.09 mA (C) at typical, 89.07 deg apart, so -10 dBm of leakage is 0.775 of full
+scale (0.885 at slow). The extracted couplings that the first drawing put on the switch gates and rfp
+fell from 8.1 fF (txm to cp4), 15.0 fF (rfp to cmb0) and 12.7 fF (rfp to rmb0) to 0.08, 0.11 and
+0.15 fF (`layout/couplings.py` on the extracted netlists of d6fe1fb and 91c971f).
 
 ![The drawn canceller: decode and group drivers at the left, the C array below and the R array above,
 the rfp trunk down the middle, the txp and txm spines and the gnd return strap at the right; hatched
@@ -136,7 +133,8 @@ kit's PCells, writes `doc/canceller_layout.png`, then signs it off as a drawn bl
 extraction and its full-scale row), `make corners` (every corner and the canceller's mismatch
 samples, the receiver's whole sign-off), `make trim CORNER=slow` (the production search on the
 transistors at one corner, printing the R and C codes, their signs and the residual; with
-`TARGET=model`, on the real-number model), `make test`
+`TARGET=model`, on the real-number model), `make convergence` (the rx
+transients' tenfold step-control test at typical and slow, about 1.5 hours on 8 cores), `make test`
 (the procedure's tests alone), `make gmid` (the gm/ID tables), `make datasheet` (writes
 `doc/datasheet.md` and its plots from the last whole sign-off run under `build/signoff/`, such as the
 one that `make check` leaves; it simulates nothing and stops where there is no whole run). Every target that simulates draws the
@@ -180,7 +178,8 @@ and loads every code, then drives the real-number model through it and compares 
 that of the same code driven straight into the model, its parameters made by the model bench's own
 block simulations. The flow bench (`flow/flow.py`) takes it through the kit's stock OpenROAD flow and
 times the routed block with the slow and the fast Liberty, one at a time, with a 5% derate. The rx
-bench synthesises it with Yosys for the kit's standard cells, holds it in reset through the
+bench synthesises it with Yosys for the kit's standard cells and runs the gate-level netlist in
+d_cosim (Icarus, with the cells' own Verilog models), holds it in reset through the
 operating point, loads the trimmed code at 2 ns and reads the code back at the canceller's pins.
 
 ## Real-number model
@@ -230,7 +229,7 @@ optimum.
 | `benches/` | the antenna port and coupling network, the front-end and receiver benches, block benches in `blocks/` |
 | `trim/` | the search, the case arithmetic, the ngspice session, the transistor and model targets |
 | `model/` | the real-number model (SystemVerilog, one module a block) and the model bench's cocotb tests |
-| `rtl/` | `trim_reg.sv`, its Icarus bench, its Yosys netlist for the kit's standard cells and that netlist's transient |
+| `rtl/` | `trim_reg.sv`, its Icarus bench, its Yosys netlist for the kit's standard cells (SPICE for its transient, Verilog for d_cosim) and the d_cosim top |
 | `flow/` | trim_reg through the kit's stock OpenROAD flow, and OpenSTA one corner at a time |
 | `gmid/` | the gm/ID table builder and its tables |
 | `signoff/` | the sign-off configurations, the locked limits and the open items |
@@ -242,15 +241,15 @@ optimum.
 NF is a .noise estimate of the LNTA's output current into a fixed load standing in for the mixer's
 input impedance: ngspice has no periodic noise analysis, so the mixer's noise folding is not in it.
 The canceller is drawn and extracted with wiring capacitance only; the other blocks are schematics
-with estimated wire loads. The rx transients run at ngspice's reltol of 1e-3 for time: on one
-netlist, 1e-4 read the TX-on gain 0.25 dB lower and the TX-off gain 0.016 dB higher, so the gain drop
-is uncertain by about 0.25 dB (design notes). The TIA start-up bench starts from ngspice's transient
-operating point on purpose: with the start-up pull-downs fighting the holds no DC method converges,
-and that point is the held state the bench means. CI took 61 minutes on 8 cores (67 in a second run of the same benches) against its
-30-minute aim, because the rx bench's two 260 ns transients on the extracted canceller, with
-trim_reg on transistors, took 36 to 42 minutes a corner in that run, started after 12 minutes of the
-cancel runs (listed in `signoff/pending`; the design notes give what was tried, and why 30 minutes
-is out of reach with these transients on 8 cores). The model's
+with estimated wire loads. The rx transients run at ngspice's reltol of 1e-3 (TX off) and 1e-4
+(TX on), chosen by the tenfold test, which the TX-on setting does not yet pass: the gain drop is
+uncertain by about 0.07 dB (design notes, gain-drop convergence). The TIA start-up bench starts from
+ngspice's transient operating point on purpose: with the start-up pull-downs fighting the holds no DC
+method converges, and that point is the held state the bench means. CI took 95 minutes on 8 cores in
+the run above, with the convergence test's simulations on the same machine, against its 30-minute
+aim: the rx bench's TX-on transients, at the tighter step control that accuracy asks for, took about
+an hour a corner and started after the cancel runs (listed in `signoff/pending`; the design notes
+give what was tried, and why 30 minutes is out of reach with these transients on 8 cores). The model's
 baseband takes the ideal 25% mixer's conversion and the
 TIA's static output range: it is meant for the trim's readings and their clip, not for the
 receiver's gain, which the rx bench measures on transistors.

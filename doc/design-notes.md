@@ -401,7 +401,42 @@ not a test of the stuck state.
   from 50 ns, TX off from 60 ns) the drop is 0.19 dB at 1e-4 and 0.08 dB at 1e-3 (the TX-on gain above
   the TX-off one). Left as it is: the bench keeps 1e-3, because 1e-4 takes three times as long and the
   rx bench already sets CI's wall time; the drop it prints is uncertain by about 0.25 dB, against a
-  limit of 1 dB.
+  limit of 1 dB. The TX-on transient has since run at 1e-4 (gain-drop convergence, below).
+
+## Gain-drop convergence (rx transients)
+
+The gain drop is a difference of two gains read in transients with large signals, so each transient's
+step control is chosen by a tenfold test: tightened tenfold, neither gain may move by more than
+0.02 dB. The test is the bench `rx_convergence` (`signoff sim signoff/ishcan.toml rx_convergence
+--corner typical,slow`), which runs the rx bench's own trims and decks over the settling time and one
+10 MHz period (60 + 100 ns, as the whole 260 ns at the tighter controls would take hours), the four
+transients side by side. Run on commit af727cc, whose circuit is that of the CI run of 4679741 (the
+later commits changed the register's stimulus before its load, and the bench's checks); xtrtol 7,
+KLU, tmax 20 ps in every run. The seconds are wall time, with 12 to 16 simulations on 8 cores.
+
+| corner, code | transient | reltol | gain I | timepoints | s | moved |
+|---|---|---|---|---|---|---|
+| typical, R +23 C +7 | TX off | 1e-3 | 27.5134 dB | 20477 | 755 | |
+| | | 1e-4 | 27.5273 dB | 44921 | 2463 | +0.0139 dB |
+| | TX on | 1e-4 | 27.4736 dB | 44790 | 2478 | |
+| | | 1e-5 | 27.5400 dB | 97709 | 5242 | +0.0664 dB |
+| slow, R +26 C +6 | TX off | 1e-3 | 26.9642 dB | 18137 | 700 | |
+| | | 1e-4 | 26.9698 dB | 41031 | 2161 | +0.0056 dB |
+| | TX on | 1e-4 | 27.0242 dB | 41181 | 2223 | |
+| | | 1e-5 | 26.9994 dB | 85549 | 4404 | -0.0249 dB |
+
+- **TX off passes at reltol 1e-3** at both corners (0.014 and 0.006 dB), and is kept there.
+- **TX on at reltol 1e-4 does not pass**: it moved 0.066 dB at typical and 0.025 dB at slow. At the
+  tighter control G_off - G_on is -0.013 dB at typical and -0.030 dB at slow: the TX-on gain sits a
+  little above the TX-off one, and the drop itself is a few hundredths of a dB, below what the 1e-4
+  run still gets wrong. On the first netlist the TX-on gain moved 0.25 dB from 1e-3 to 1e-4 (transient
+  start states), so its error falls about tenfold a decade; the cancelled residual at rfp is the
+  small difference of two currents of about 2.9 mA, whose relative error the tolerance sets.
+- The bench keeps TX on at 1e-4, the closest setting tested that CI can afford: a passing control
+  near 2e-5 would take about 1.6 times the timepoints of 1e-4 (the count grew 2.2 times a decade
+  here), and its own test at 2e-6 about 2.5 hours a corner. The gain drop is printed with its signed
+  difference (`gain_diff_db`), and is uncertain by about 0.07 dB at typical against its 1 dB limit;
+  the item stays open in `signoff/pending`.
 
 ## Logic (trim_reg)
 
@@ -533,6 +568,17 @@ pairs), and trim_reg on the kit's standard cells adds 528 MOS that sit still aft
   about 300, over 38 minutes on 8 cores before the tests, the drawing and the faults (5 min). The
   30-minute aim is out of reach on this machine while rx runs its two 260 ns transients at four
   corners on the extracted canceller, and trim_reg in them (review case D4) nearly doubles each.
+
+- **trim_reg in d_cosim, and the TX-on transient at 1e-4** (CI run of 4679741, 94 min 44 s, with
+  four convergence simulations on the same machine). trim_reg now runs as gate-level logic in d_cosim,
+  which takes its 528 MOS out of both transients, and the 20 mismatch samples of the cancel bench
+  skip the width sweeps. The tenfold test then put the TX-on transient at reltol 1e-4 (gain-drop
+  convergence): 67589 to 78146 timepoints a corner, 59 to 64 minutes of wall time on the loaded
+  machine, about 50 minutes of one core alone (3000 s of CPU for 260 ns, scaled from the
+  convergence runs). The TX-off transients at 1e-3 took 29 to 34 minutes there, the cancel runs 5 to
+  15 minutes each (eight at a time). With 13 minutes of cancel runs ahead of it, the TX-on transient
+  alone holds CI over 60 minutes; the 30-minute aim stays out of reach while the gain drop is read
+  from these transients, and `ci-time` stays open.
 
 ## Real-number model
 
