@@ -26,9 +26,9 @@ SETTLE, STEP = 60e-9, 10e-12  # 10 ns time constant of the baseband after the cl
 PERIODS = 2  # whole 10 MHz periods after the settling time, 120 LO cycles each
 STOP = SETTLE + PERIODS / BASEBAND_HZ
 LOAD_CHECK = 4e-9  # trim_reg loaded at 2 ns, its outputs settled after the bridges' 100 ps edges
-SETTLE_LIMIT_DB = 0.05
+SETTLE_LIMIT_DB = 0.05  # largest period-to-period difference of a gain that the drop may rest on
 # time-step control of each transient, from the tenfold test (design notes, gain-drop convergence)
-STEP_CONTROL = {"tx_off": {"reltol": 1e-3}, "tx_on": {"reltol": 1e-4}}  # largest period-to-period difference of a gain that the drop may rest on
+STEP_CONTROL = {"tx_off": {"reltol": 1e-3}, "tx_on": {"reltol": 1e-4}}
 # the TIAs' bias currents, Mpi's and Mpq's drain currents inside the kit's MOS subcircuit
 TIA_BIAS = {side: f"@n.xdut.xbias.xmp{side}.nsg13_lv_pmos[ids]" for side in "iq"}
 CODE_PINS = ["r_s", "r_b4", "r_b3", "r_b2", "r_b1", "r_b0", "c_s", "c_b4", "c_b3", "c_b2", "c_b1", "c_b0"]
@@ -82,7 +82,7 @@ def register_image(register):
     return found[0]
 
 
-def codes_zero_lines(vdd):
+def codes_zero_lines():
     """The canceller's pins held at codes zero: the register's state at the operating point, for the
     copy of the deck on which the first guesses are checked (d_cosim may run one analysis a process)."""
     return [f"vpin_{pin} {pin} 0 0" for pin in CODE_PINS]
@@ -298,7 +298,7 @@ def check_copy(session, code, netlist, solved_guesses, folder):
     """Check the first guesses on a copy of the TX-off deck with the canceller's pins held at codes
     zero in place of the register, loaded into session and removed again."""
     path = os.path.join(folder, "rx_guesses.sp")
-    deck = transient_deck(code, 0j, False, netlist, codes_zero_lines(float(environment("SIGNOFF_VDD"))), solved_guesses)
+    deck = transient_deck(code, 0j, False, netlist, codes_zero_lines(), solved_guesses)
     pathlib.Path(path).write_text(deck)
     session.command(f"source {path}")
     check_guesses(session, deck)
