@@ -202,8 +202,9 @@ stands in the design.
        G_off - G_on printed beside the drop.
      - bench rx_convergence at typical and slow, recorded in the design notes; rx bench:
        ``gain_diff_db``
-     - open: TX off passes at reltol 1e-3 (0.014 dB typical, 0.006 dB slow); TX on at 1e-4 moved
-       0.066 and 0.025 dB, and stands in ``signoff/pending`` (rx-step-control)
+     - open: TX off passes at reltol 1e-3 (0.014 dB typical, 0.006 dB slow); TX on moved 0.066 and
+       0.025 dB at 1e-4, and 0.010 and 0.039 dB at 5e-5, and stands in ``signoff/pending``
+       (rx-step-control)
    * - B2
      - The TIA's reference mirror was cut with its output at 0.35 V, but the pin is the TIA's
        diode at 0.50 to 0.60 V: the TIAs ran 18.2 to 20.6 uA against 20 uA, and the loops, TIA

@@ -88,7 +88,8 @@ at 1e-4. Tightened tenfold over the settling time and one period, the TX-off gai
 typical and 0.006 dB at slow, within the 0.02 dB that the step control must hold; the TX-on gain moved
 0.066 and 0.025 dB, so the TX-on setting does not yet pass and the drop is uncertain by about
 0.07 dB (bench `rx_convergence` on af727cc; design notes, gain-drop convergence; open in
-`signoff/pending`). At the tighter setting G_off - G_on was -0.013 dB at typical and -0.030 dB at
+`signoff/pending`). A second attempt at 5e-5 passed at typical (0.010 dB) and not at slow (0.039 dB),
+where the TX-on gain had not settled even at 5e-6. At the tighter setting G_off - G_on was -0.013 dB at typical and -0.030 dB at
 slow: with the canceller trimmed, -10 dBm of leakage moves the desired gain by a few hundredths of a dB.
 
 Other figures of the same run. The TIAs get 20.00 uA at typical, 19.79 at slow, 19.76 at slow_cold

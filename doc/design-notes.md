@@ -432,11 +432,20 @@ KLU, tmax 20 ps in every run. The seconds are wall time, with 12 to 16 simulatio
   run still gets wrong. On the first netlist the TX-on gain moved 0.25 dB from 1e-3 to 1e-4 (transient
   start states), so its error falls about tenfold a decade; the cancelled residual at rfp is the
   small difference of two currents of about 2.9 mA, whose relative error the tolerance sets.
-- The bench keeps TX on at 1e-4, the closest setting tested that CI can afford: a passing control
-  near 2e-5 would take about 1.6 times the timepoints of 1e-4 (the count grew 2.2 times a decade
-  here), and its own test at 2e-6 about 2.5 hours a corner. The gain drop is printed with its signed
-  difference (`gain_diff_db`), and is uncertain by about 0.07 dB at typical against its 1 dB limit;
-  the item stays open in `signoff/pending`.
+- **Second attempt: TX on at reltol 5e-5**, tested against 5e-6 (a scratch copy of the bench on
+  7cd4af9 with only that setting changed and the TX-off runs left out, `signoff sim ... rx_convergence
+  --corner typical,slow`): typical 27.5293 dB (55763 timepoints, 2232 s) and 27.5393 dB (121910,
+  4488 s), moved +0.010 dB, which passes; slow 27.0252 dB (50666, 2039 s) and 26.9867 dB (106636,
+  3631 s), moved -0.039 dB, which does not. The TX-on gain at slow reads 27.024, 27.025, 26.999 and
+  26.987 dB at 1e-4, 5e-5, 1e-5 and 5e-6: it has not settled at 5e-6, and it does not fall as a power
+  of reltol, so a tighter reltol alone is not the way to a passing control at an affordable cost. At
+  typical it has settled (27.540 and 27.539 dB at 1e-5 and 5e-6). Next to try: the integration
+  method (trapezoidal against gear, whose damping of the balun's Q of 10 depends on the step) and the
+  absolute tolerances, each by the same test.
+- The bench keeps TX on at 1e-4, the setting CI can afford: 5e-5 took 1.24 times its timepoints and
+  passed at typical only. The gain drop is printed with its signed difference (`gain_diff_db`); it is
+  uncertain by about 0.07 dB at typical and at least 0.04 dB at slow, against its 1 dB limit, and the
+  drop itself is a few hundredths of a dB. The item stays open in `signoff/pending`.
 
 ## Logic (trim_reg)
 
