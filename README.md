@@ -53,7 +53,9 @@ TX- branches (r_s = 1). C likewise.
 All figures are from the CI run of commit 4679741 (`.ci/run` in a clean clone with an empty HOME:
 `signoff run` on `signoff/canceller.toml` and on `signoff/ishcan.toml`, SIGNOFF PASS on both; 94
 minutes 44 seconds of wall time on 8 cores, with four other simulations of the convergence test on
-the same machine). The datasheet, `doc/datasheet.md`, is generated from that run by `make datasheet`
+the same machine). The CI run of 81f5d0c (the datasheet commit) gave every figure of the sign-off to
+the digit in 70 minutes 44 seconds, with two other simulations on the machine for its first 33
+minutes. The datasheet, `doc/datasheet.md`, is generated from the first run by `make datasheet`
 and holds every row at every corner with its margin. The canceller is simulated from its drawn
 layout, extracted with wiring capacitance; the balun, LNTA, mixer, LO generator, TIAs and bias are
 schematics with estimated wire loads (signoff marks each row "met on the schematic" for that reason).
@@ -246,10 +248,9 @@ with estimated wire loads. The rx transients run at ngspice's reltol of 1e-3 (TX
 (TX on), chosen by the tenfold test, which the TX-on setting does not yet pass: the gain drop is
 uncertain by about 0.07 dB (design notes, gain-drop convergence). The TIA start-up bench starts from
 ngspice's transient operating point on purpose: with the start-up pull-downs fighting the holds no DC
-method converges, and that point is the held state the bench means. CI took 95 minutes on 8 cores in
-the run above, with the convergence test's simulations on the same machine, against its 30-minute
-aim: the rx bench's TX-on transients, at the tighter step control that accuracy asks for, took about
-an hour a corner and started after the cancel runs (listed in `signoff/pending`; the design notes
+method converges, and that point is the held state the bench means. CI took 71 minutes on 8 cores
+(CI run of 81f5d0c) against its 30-minute aim: the rx bench's TX-on transients, at the tighter step
+control that accuracy asks for, took 44 to 50 minutes a corner and started after the cancel runs (listed in `signoff/pending`; the design notes
 give what was tried, and why 30 minutes is out of reach with these transients on 8 cores). The model's
 baseband takes the ideal 25% mixer's conversion and the
 TIA's static output range: it is meant for the trim's readings and their clip, not for the

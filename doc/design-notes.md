@@ -587,7 +587,9 @@ pairs), and trim_reg on the kit's standard cells adds 528 MOS that sit still aft
   convergence runs). The TX-off transients at 1e-3 took 29 to 34 minutes there, the cancel runs 5 to
   15 minutes each (eight at a time). With 13 minutes of cancel runs ahead of it, the TX-on transient
   alone holds CI over 60 minutes; the 30-minute aim stays out of reach while the gain drop is read
-  from these transients, and `ci-time` stays open.
+  from these transients, and `ci-time` stays open. The CI run of 81f5d0c, the same benches with only
+  two other simulations on the machine for its first 33 minutes, took 70 min 44 s: TX off 23 to 25
+  and TX on 44 to 50 minutes a corner, every figure the same to the digit.
 
 ## Real-number model
 
