@@ -74,14 +74,6 @@ def register_lines(code, vdd, image):
             *cosim_lines(image, ["tclk", "trst_n", "tload", *(f"{pin}_in" for pin in CODE_PINS)], CODE_PINS, vdd)]
 
 
-def register_image(register):
-    """The image that the register lines give d_cosim; lines without one raise."""
-    found = re.findall(r'd_cosim\b.*\bsim_args=\["([^"]+)"\]', "\n".join(register))
-    if len(found) != 1:
-        raise SystemExit(f"{len(found)} d_cosim images in the register's lines, not one")
-    return found[0]
-
-
 def codes_zero_lines():
     """The canceller's pins held at codes zero: the register's state at the operating point, for the
     copy of the deck on which the first guesses are checked (d_cosim may run one analysis a process)."""
@@ -249,13 +241,13 @@ def start_register(session, stderr_path, code, vdd, image, until=STOP, stop=LOAD
     return read
 
 
-def run_transient(name, code, tx, replica, netlist, register, solved_guesses, control=None, stop=None):
+def run_transient(name, code, tx, replica, netlist, image, solved_guesses, control=None, stop=None):
     """One transient in a process and an ngspice session of its own, trim_reg checked at LOAD_CHECK
     before the run goes on; stop shortens the run for the convergence test."""
     folder = environment("SIGNOFF_DIR")
     vdd = float(environment("SIGNOFF_VDD"))
     path = os.path.join(folder, f"{name}.sp")
-    deck = transient_deck(code, tx, replica, netlist, register, solved_guesses, control)
+    deck = transient_deck(code, tx, replica, netlist, register_lines(code, vdd, image), solved_guesses, control)
     stop = STOP if stop is None else stop
     with open(path, "w") as handle:
         handle.write(deck)
@@ -265,7 +257,7 @@ def run_transient(name, code, tx, replica, netlist, register, solved_guesses, co
     session = Session(path, os.path.join(folder, f"{name}.ngspice.log"))
     session.command("set xtrtol=7")
     session.command(f"save bbi_p bbi_m bbq_p bbq_m xdut.rfp i(vsup) {' '.join(CODE_PINS)} {' '.join(TIA_BIAS.values())}")
-    loaded = start_register(session, stderr_path, code, vdd, register_image(register), stop)
+    loaded = start_register(session, stderr_path, code, vdd, image, stop)
     session.command("delete all")
     session.command("resume")
     time = session.vector("time")
@@ -310,11 +302,11 @@ def tighter(control):
     return {**control, "reltol": control["reltol"] / 10}
 
 
-def convergence(code, tx, netlist, register, solved_guesses):
+def convergence(code, tx, netlist, image, solved_guesses):
     """Both transients over the settling time and one 10 MHz period, at the bench's step control and
     tenfold tighter, four processes side by side; prints each gain and the moves."""
     stop = SETTLE + 1 / BASEBAND_HZ
-    runs = {(name, tight): (name, code, tx if name == "tx_on" else 0j, name == "tx_on", netlist, register,
+    runs = {(name, tight): (name, code, tx if name == "tx_on" else 0j, name == "tx_on", netlist, image,
                             solved_guesses, tighter(STEP_CONTROL[name]) if tight else STEP_CONTROL[name], stop)
             for name in ("tx_off", "tx_on") for tight in (False, True)}
     with ProcessPoolExecutor(4, mp_context=multiprocessing.get_context("spawn")) as pool:
@@ -352,17 +344,17 @@ def main():
     # trim_reg synthesised for the kit's cells and run as gate-level logic in d_cosim; the guesses are
     # checked here on a copy without it, since libvvp runs one analysis a process
     write_trim_reg(folder)
-    register = register_lines(code, vdd, compile_cosim(folder))
+    image = compile_cosim(folder)
     solved_guesses = tia_guesses(session, netlist, folder)
     check_copy(session, code, netlist, solved_guesses, folder)
     if "--convergence" in sys.argv[1:]:
-        convergence(code, tx, netlist, register, solved_guesses)
+        convergence(code, tx, netlist, image, solved_guesses)
         return
 
     # the two transients side by side, each in a process and an ngspice of its own
     with ProcessPoolExecutor(2, mp_context=multiprocessing.get_context("spawn")) as pool:
-        jobs = [pool.submit(run_transient, "rx_tx_off", code, 0j, False, netlist, register, solved_guesses),
-                pool.submit(run_transient, "rx_tx_on", code, tx, True, netlist, register, solved_guesses)]
+        jobs = [pool.submit(run_transient, "rx_tx_off", code, 0j, False, netlist, image, solved_guesses),
+                pool.submit(run_transient, "rx_tx_on", code, tx, True, netlist, image, solved_guesses)]
         off, on = (job.result() for job in jobs)
     for name, figures in (("tx_off", off), ("tx_on", on)):
         loaded, read = figures["code_loaded"], figures["code_read"]

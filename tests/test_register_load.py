@@ -18,7 +18,8 @@ from rtl.netlist import compile_cosim, write_trim_reg
 from trim.ngspice import Session
 
 mode, code = {mode!r}, (5, -3)
-image = compile_cosim(write_trim_reg(".") and ".") if mode != "missing" else os.path.abspath("nothere.vvp")
+write_trim_reg(".")
+image = compile_cosim(".") if mode != "missing" else os.path.abspath("nothere.vvp")
 pathlib.Path("deck.sp").write_text("\\n".join(["* trim_reg alone", "vdd vdd 0 1.2", *rx.register_lines(code, 1.2, image),
                                           *(f"c{{pin}} {{pin}} 0 10f" for pin in rx.CODE_PINS), ".end", ""]))
 os.dup2(os.open("stderr.log", os.O_WRONLY | os.O_CREAT | os.O_TRUNC), 2)
