@@ -27,8 +27,10 @@ PERIODS = 2  # whole 10 MHz periods after the settling time, 120 LO cycles each
 STOP = SETTLE + PERIODS / BASEBAND_HZ
 LOAD_CHECK = 4e-9  # trim_reg loaded at 2 ns, its outputs settled after the bridges' 100 ps edges
 SETTLE_LIMIT_DB = 0.05  # largest period-to-period difference of a gain that the drop may rest on
-# time-step control of each transient, from the tenfold test (design notes, gain-drop convergence)
-STEP_CONTROL = {"tx_off": {"reltol": 1e-3}, "tx_on": {"reltol": 1e-4}}
+# time-step control of each transient, from the tenfold test (design notes, gain-drop convergence):
+# the trapezoidal rule in place of the header's gear, which read the TX-off gain 0.02 dB under it even
+# at reltol 1e-4 and moved more with the step; tmax is the tran line's 2 * STEP
+STEP_CONTROL = {"tx_off": {"reltol": 1e-3, "method": "trap"}, "tx_on": {"reltol": 1e-4, "method": "trap"}}
 # the TIAs' bias currents, Mpi's and Mpq's drain currents inside the kit's MOS subcircuit
 TIA_BIAS = {side: f"@n.xdut.xbias.xmp{side}.nsg13_lv_pmos[ids]" for side in "iq"}
 CODE_PINS = ["r_s", "r_b4", "r_b3", "r_b2", "r_b1", "r_b0", "c_s", "c_b4", "c_b3", "c_b2", "c_b1", "c_b0"]
@@ -82,7 +84,7 @@ def codes_zero_lines():
 
 def transient_deck(code, tx, replica, netlist, register, solved_guesses=(), control=None):
     """The whole receiver, its antenna port, replica, clock, and register, the lines that drive the
-    canceller's pins; tones by .param. control holds the time-step control (reltol, and tmax if set)."""
+    canceller's pins; tones by .param. control holds the time-step control (reltol and method)."""
     control = control or STEP_CONTROL["tx_on" if replica else "tx_off"]
     vdd = float(environment("SIGNOFF_VDD"))
     period = 1 / CLOCK_HZ
@@ -112,7 +114,7 @@ cbqm bbq_m 0 1p
 .nodeset v(xdut.xlo.mq)=0 v(xdut.xlo.mqb)={vdd}
 {top_level_guesses(vdd, netlist)}
 {chr(10).join(solved_guesses)}
-.option reltol={control["reltol"]:g} klu
+.option reltol={control["reltol"]:g} method={control["method"]} klu
 .end
 """
 
@@ -315,7 +317,7 @@ def convergence(code, tx, netlist, image, solved_guesses):
         results = {key: job.result() for key, job in jobs.items()}
     for (name, tight), figures in sorted(results.items()):
         control = runs[(name, tight)][7]
-        print(f"{name} at reltol {control['reltol']:g}: gain I {figures['gain_i']:.4f} dB, "
+        print(f"{name} at reltol {control['reltol']:g}, {control['method']}: gain I {figures['gain_i']:.4f} dB, "
               f"{figures['timepoints']} timepoints, {figures['seconds']:.0f} s of ngspice")
     for name in ("tx_off", "tx_on"):
         print(f"tenfold_move_{name}_db = {results[(name, True)]['gain_i'] - results[(name, False)]['gain_i']:.4f}")
@@ -362,7 +364,7 @@ def main():
               f"C {loaded[1]:+d}; at {SETTLE * 1e9:.0f} ns: R {read[0]:+d} C {read[1]:+d}")
         if read != tuple(code):
             raise SystemExit(f"trim_reg put R {read[0]:+d} C {read[1]:+d} on the canceller's pins, not R {code[0]:+d} C {code[1]:+d}")
-        print(f"{name}: reltol {STEP_CONTROL[name]['reltol']:g}, {figures['timepoints']} timepoints, "
+        print(f"{name}: reltol {STEP_CONTROL[name]['reltol']:g}, {STEP_CONTROL[name]['method']}, {figures['timepoints']} timepoints, "
               f"{figures['seconds']:.0f} s of ngspice")
     print(f"trim_reg_code_r = {code[0]}")
     print(f"trim_reg_code_c = {code[1]}")

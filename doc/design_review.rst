@@ -202,9 +202,10 @@ stands in the design.
        G_off - G_on printed beside the drop.
      - bench rx_convergence at typical and slow, recorded in the design notes; rx bench:
        ``gain_diff_db``
-     - open: TX off passes at reltol 1e-3 (0.014 dB typical, 0.006 dB slow); TX on moved 0.066 and
-       0.025 dB at 1e-4, and 0.010 and 0.039 dB at 5e-5, and stands in ``signoff/pending``
-       (rx-step-control)
+     - open: with the trapezoidal rule TX off passes at reltol 1e-3 (0.001 dB typical, 0.005 dB
+       slow) and TX on at 1e-4 moves 0.012 dB at typical and 0.030 dB at slow; with gear TX on
+       moved 0.066 and 0.025 dB at 1e-4, and 0.010 and 0.039 dB at 5e-5. Three attempts recorded;
+       stands in ``signoff/pending`` (rx-step-control)
    * - B2
      - The TIA's reference mirror was cut with its output at 0.35 V, but the pin is the TIA's
        diode at 0.50 to 0.60 V: the TIAs ran 18.2 to 20.6 uA against 20 uA, and the loops, TIA
@@ -275,7 +276,7 @@ stands in the design.
      - medium
      - Budget written with its packing; where it cannot fit, ci-time stays open with its figure.
      - ``.ci/run`` wall time and core count; each bench's ngspice time
-     - open: the CI run of 4679741 took 94 min 44 s; ci-time stands in ``signoff/pending``
+     - open: the CI run of 81f5d0c took 70 min 44 s; ci-time stands in ``signoff/pending``
    * - P4
      - A larger desired tone cannot lower the transient's error, which comes through the tone and
        scales with it.

@@ -86,12 +86,13 @@ Corners: typical (tt, 1.20 V, 27 C), slow (ss, 1.14 V, 85 C), slow_cold (ss, 1.1
 | antenna port: source resistance, NF of a 50 ohm load at 290 K (bench self-checks) | 50 ohm, 3.01 dB | 50.0 ohm, 3.010 dB | the same at every corner | bench |
 
 The gain drop is the difference of a TX-off transient at ngspice's reltol 1e-3 and a TX-on transient
-at 1e-4. Tightened tenfold over the settling time and one period, the TX-off gain moved 0.014 dB at
-typical and 0.006 dB at slow, within the 0.02 dB that the step control must hold; the TX-on gain moved
-0.066 and 0.025 dB, so the TX-on setting does not yet pass and the drop is uncertain by about
-0.07 dB (bench `rx_convergence` on af727cc; design notes, gain-drop convergence; open in
-`signoff/pending`). A second attempt at 5e-5 passed at typical (0.010 dB) and not at slow (0.039 dB),
-where the TX-on gain had not settled even at 5e-6. At the tighter setting G_off - G_on was -0.013 dB at typical and -0.030 dB at
+at 1e-4, both by the trapezoidal rule. Tightened tenfold over the settling time and one period, the
+TX-off gain moved 0.001 dB at typical and 0.005 dB at slow, within the 0.02 dB that the step control
+must hold; the TX-on gain moved 0.012 dB at typical and 0.030 dB at slow, so the TX-on setting does
+not yet pass at slow and the drop is uncertain by about 0.03 dB (scratch copy of the bench
+`rx_convergence` on a4cc468; design notes, gain-drop convergence; open in `signoff/pending`). Gear,
+the method of the earlier runs, moved the TX-on gain 0.066 and 0.025 dB at 1e-4 and 0.010 and
+0.039 dB at 5e-5. At the tighter setting G_off - G_on was +0.002 dB at typical and +0.018 dB at
 slow: with the canceller trimmed, -10 dBm of leakage moves the desired gain by a few hundredths of a dB.
 
 Other figures of the same run. The TIAs get 20.00 uA at typical, 19.79 at slow, 19.76 at slow_cold
@@ -244,9 +245,9 @@ optimum.
 NF is a .noise estimate of the LNTA's output current into a fixed load standing in for the mixer's
 input impedance: ngspice has no periodic noise analysis, so the mixer's noise folding is not in it.
 The canceller is drawn and extracted with wiring capacitance only; the other blocks are schematics
-with estimated wire loads. The rx transients run at ngspice's reltol of 1e-3 (TX off) and 1e-4
-(TX on), chosen by the tenfold test, which the TX-on setting does not yet pass: the gain drop is
-uncertain by about 0.07 dB (design notes, gain-drop convergence). The TIA start-up bench starts from
+with estimated wire loads. The rx transients run the trapezoidal rule at ngspice's reltol of 1e-3 (TX off) and
+1e-4 (TX on), chosen by the tenfold test, which the TX-on setting passes at typical and not at slow:
+the gain drop is uncertain by about 0.03 dB (design notes, gain-drop convergence). The TIA start-up bench starts from
 ngspice's transient operating point on purpose: with the start-up pull-downs fighting the holds no DC
 method converges, and that point is the held state the bench means. CI took 71 minutes on 8 cores
 (CI run of 81f5d0c) against its 30-minute aim: the rx bench's TX-on transients, at the tighter step

@@ -442,8 +442,40 @@ KLU, tmax 20 ps in every run. The seconds are wall time, with 12 to 16 simulatio
   typical it has settled (27.540 and 27.539 dB at 1e-5 and 5e-6). Next to try: the integration
   method (trapezoidal against gear, whose damping of the balun's Q of 10 depends on the step) and the
   absolute tolerances, each by the same test.
-- The bench keeps TX on at 1e-4, the setting CI can afford: 5e-5 took 1.24 times its timepoints and
-  passed at typical only. The gain drop is printed with its signed difference (`gain_diff_db`); it is
+- **Third attempt: the trapezoidal rule** in both transients, at the same reltols (1e-3 TX off, 1e-4
+  TX on) against tenfold tighter. Until then every transient ran gear (order 2), the `method=gear`
+  of signoff's `[spice] options` in the header, which the decks did not override. A scratch copy of
+  the bench on a4cc468 with only `method=trap` added to each transient's `.option` line,
+  `signoff sim ... rx_convergence --corner typical,slow`, eight simulations on 8 cores:
+
+  | corner | transient | reltol | gain I | timepoints | s | moved |
+  |---|---|---|---|---|---|---|
+  | typical | TX off | 1e-3 | 27.5454 dB | 15909 | 458 | |
+  | | | 1e-4 | 27.5469 dB | 34148 | 1050 | +0.0014 dB |
+  | | TX on | 1e-4 | 27.5338 dB | 34560 | 1058 | |
+  | | | 1e-5 | 27.5453 dB | 74733 | 2048 | +0.0115 dB |
+  | slow | TX off | 1e-3 | 26.9937 dB | 14421 | 419 | |
+  | | | 1e-4 | 26.9890 dB | 31264 | 985 | -0.0047 dB |
+  | | TX on | 1e-4 | 26.9413 dB | 31391 | 958 | |
+  | | | 1e-5 | 26.9710 dB | 64738 | 1725 | +0.0297 dB |
+
+  TX off passes at both corners with a third of gear's move; TX on passes at typical (0.012 dB) and
+  misses at slow by 0.010 dB (0.030 dB). Gear read the TX-off gain 0.02 dB under the trapezoidal
+  rule even at 1e-4 (27.527 against 27.547 dB at typical, 26.970 against 26.989 dB at slow), and its
+  reading rose as the step fell: gear's numerical damping, which the trapezoidal rule does not have.
+  The trapezoidal rule also takes 23% fewer timepoints at the same reltol (34560 against 44790 for
+  TX on at typical). At the tighter control G_off - G_on is +0.002 dB at typical and +0.018 dB at
+  slow. The bench now runs both transients with the trapezoidal rule, TX off at 1e-3 and TX on at
+  1e-4; TX on stays open at slow, with 0.030 dB as its best figure.
+- **The charge tolerance.** ngspice bounds each capacitor's truncation error by reltol times the
+  larger of its charge and chgtol (1e-14 C) over the step, so a device charge under 10 fC is held
+  only to reltol x 1e-14 C / step, about reltol x 1 mA at a 10 ps step, which is more than the desired
+  tone's currents. chgtol 1e-16 (with the trapezoidal rule, TX on, reltol 1e-4) took 10902
+  timepoints for the first 25 ns against 4718 (scratch copy as above, typical), 2.3 times; tenfold
+  tighter (1e-5, 1e-17) 24755. Its accuracy was not measured: at 2.3 times the TX-on transient's
+  cost CI could not carry it.
+- The bench keeps TX on at 1e-4, the setting CI can afford: gear at 5e-5 took 1.24 times its
+  timepoints and passed at typical only. The gain drop is printed with its signed difference (`gain_diff_db`); it is
   uncertain by about 0.07 dB at typical and at least 0.04 dB at slow, against its 1 dB limit, and the
   drop itself is a few hundredths of a dB. The item stays open in `signoff/pending`.
 
