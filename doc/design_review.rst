@@ -204,8 +204,9 @@ stands in the design.
        ``gain_diff_db``
      - open: with the trapezoidal rule TX off passes at reltol 1e-3 (0.001 dB typical, 0.005 dB
        slow) and TX on at 1e-4 moves 0.012 dB at typical and 0.030 dB at slow; with gear TX on
-       moved 0.066 and 0.025 dB at 1e-4, and 0.010 and 0.039 dB at 5e-5. Three attempts recorded;
-       stands in ``signoff/pending`` (rx-step-control)
+       moved 0.066 and 0.025 dB at 1e-4, and 0.010 and 0.039 dB at 5e-5; the trapezoidal rule at 5e-5
+       moved 0.006 and 0.035 dB. Four attempts recorded; stands in ``signoff/pending``
+       (rx-step-control)
    * - B2
      - The TIA's reference mirror was cut with its output at 0.35 V, but the pin is the TIA's
        diode at 0.50 to 0.60 V: the TIAs ran 18.2 to 20.6 uA against 20 uA, and the loops, TIA
@@ -276,7 +277,7 @@ stands in the design.
      - medium
      - Budget written with its packing; where it cannot fit, ci-time stays open with its figure.
      - ``.ci/run`` wall time and core count; each bench's ngspice time
-     - open: the CI run of 81f5d0c took 70 min 44 s; ci-time stands in ``signoff/pending``
+     - open: the CI run of 90c29fe took 69 min 38 s; ci-time stands in ``signoff/pending``
    * - P4
      - A larger desired tone cannot lower the transient's error, which comes through the tone and
        scales with it.

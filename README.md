@@ -50,12 +50,10 @@ TX- branches (r_s = 1). C likewise.
 
 ## Results
 
-All figures are from the CI run of commit 4679741 (`.ci/run` in a clean clone with an empty HOME:
-`signoff run` on `signoff/canceller.toml` and on `signoff/ishcan.toml`, SIGNOFF PASS on both; 94
-minutes 44 seconds of wall time on 8 cores, with four other simulations of the convergence test on
-the same machine). The CI run of 81f5d0c (the datasheet commit) gave every figure of the sign-off to
-the digit in 70 minutes 44 seconds, with two other simulations on the machine for its first 33
-minutes. The datasheet, `doc/datasheet.md`, is generated from the first run by `make datasheet`
+All figures are from the CI run of commit 90c29fe (`.ci/run` in a clean clone with an empty HOME:
+`signoff run` on `signoff/canceller.toml` and on `signoff/ishcan.toml`, SIGNOFF PASS on both; 69
+minutes 38 seconds of wall time on 8 cores, with four other simulations of the convergence test on
+the same machine throughout). The datasheet, `doc/datasheet.md`, is generated from that run by `make datasheet`
 and holds every row at every corner with its margin. The canceller is simulated from its drawn
 layout, extracted with wiring capacitance; the balun, LNTA, mixer, LO generator, TIAs and bias are
 schematics with estimated wire loads (signoff marks each row "met on the schematic" for that reason).
@@ -68,10 +66,10 @@ Corners: typical (tt, 1.20 V, 27 C), slow (ss, 1.14 V, 85 C), slow_cold (ss, 1.1
 | cancellation, every corner, 5 mismatch samples each | at least 22 dB | 30.24 dB (least sample) | 27.6 dB (fast, sample 3) | extracted canceller |
 | width with at least 15 dB of cancellation | at least 15 MHz | 24.96 MHz | 22.43 MHz (fast) | extracted canceller |
 | width with at least 20 dB of cancellation (stretch, typical) | at least 10 MHz | 12.8 MHz | | extracted canceller |
-| conversion gain, antenna to baseband I, 1.21 GHz in, 1.2 GHz LO | at least 20 dB | 27.51 dB | 26.95 dB (slow) | transistors, canceller extracted, code through trim_reg in d_cosim |
-| gain drop with -10 dBm of leakage, trimmed (G_off - G_on beside it) | at most 1 dB | 0.038 dB (+0.038) | 0.062 dB (slow, -0.062) | transistors, canceller extracted, code through trim_reg in d_cosim; uncertain by about 0.07 dB (below) |
+| conversion gain, antenna to baseband I, 1.21 GHz in, 1.2 GHz LO | at least 20 dB | 27.53 dB | 26.96 dB (slow) | transistors, canceller extracted, code through trim_reg in d_cosim |
+| gain drop with -10 dBm of leakage, trimmed (G_off - G_on beside it) | at most 1 dB | 0.003 dB (-0.003) | 0.016 dB (slow, -0.016) | transistors, canceller extracted, code through trim_reg in d_cosim; uncertain by about 0.03 dB (below) |
 | NF of the LNTA at the trimmed codes, 1.2 GHz (.noise estimate) | at most 5.5 dB | 4.32 dB | 5.03 dB (slow) | transistors, canceller extracted |
-| power, typical | at most 24 mW | 20.71 mW | | transistors, canceller extracted, code through trim_reg in d_cosim |
+| power, typical | at most 24 mW | 20.74 mW | | transistors, canceller extracted, code through trim_reg in d_cosim |
 | S11 at 1.2 GHz, trimmed codes (stretch) | at most -10 dB | -12.66 dB | -10.89 dB (fast) | transistors, canceller extracted |
 | least phase margin of every feedback loop | at least 45 deg | 66.3 deg | 61.5 deg (fast, TIA CMFB) | schematic, TIA biased from the bias cell |
 | model agreement (gain, phase) and search accuracy over 200 draws | 0.5 dB, 3 deg, 95% | 0.153 dB, 1.59 deg, 100% | 0.164 dB (fast), 1.66 deg (slow), 100% at every corner | model, parameters from block simulations with the extracted canceller |
@@ -92,8 +90,9 @@ must hold; the TX-on gain moved 0.012 dB at typical and 0.030 dB at slow, so the
 not yet pass at slow and the drop is uncertain by about 0.03 dB (scratch copy of the bench
 `rx_convergence` on a4cc468; design notes, gain-drop convergence; open in `signoff/pending`). Gear,
 the method of the earlier runs, moved the TX-on gain 0.066 and 0.025 dB at 1e-4 and 0.010 and
-0.039 dB at 5e-5. At the tighter setting G_off - G_on was +0.002 dB at typical and +0.018 dB at
-slow: with the canceller trimmed, -10 dBm of leakage moves the desired gain by a few hundredths of a dB.
+0.039 dB at 5e-5; the trapezoidal rule at 5e-5 against 5e-6 moved it 0.006 and 0.035 dB. At the
+tighter setting G_off - G_on was +0.002 dB at typical and +0.018 dB at slow: with the canceller
+trimmed, -10 dBm of leakage moves the desired gain by a few hundredths of a dB.
 
 Other figures of the same run. The TIAs get 20.00 uA at typical, 19.79 at slow, 19.76 at slow_cold
 and 20.24 at fast from the bias cell in the receiver's TX-off transient (against 18.2 to 20.6 uA
@@ -101,8 +100,8 @@ before the bias cell's TIA mirror was cascoded; design notes, TIA). trim_reg, sy
 kit's standard cells, runs as gate-level logic in d_cosim in both rx transients, loads the trimmed code
 at 2 ns and is read back at the canceller's pins at 4 and 60 ns at every corner (R +23 C +7 at
 typical, R +26 C +6 at slow and slow_cold, R +20 C +8 at fast). Power is 17.6 to 23.8 mW at the other
-corners; NF with codes zero is 2.69 dB at typical. The rx transients took 29663 to 33519 timepoints
-(TX off, 29 to 34 min) and 67589 to 78146 (TX on, 59 to 64 min) a corner; a cancel run 5 to 15 min
+corners; NF with codes zero is 2.69 dB at typical. The rx transients took 23541 to 28078 timepoints
+(TX off, 23 to 26 min) and 51028 to 62800 (TX on, 40 to 45 min) a corner; a cancel run 5 to 15 min
 (the mismatch samples skip the width sweeps, which no row reads). The four planted faults are caught:
 one canceller unit drawn on its neighbour group's enable lines (LVS of the drawn canceller), the TIA's
 start-up path disabled (start-up row at every corner), the sign bit of r_s reset to 1 in trim_reg
@@ -249,10 +248,11 @@ with estimated wire loads. The rx transients run the trapezoidal rule at ngspice
 1e-4 (TX on), chosen by the tenfold test, which the TX-on setting passes at typical and not at slow:
 the gain drop is uncertain by about 0.03 dB (design notes, gain-drop convergence). The TIA start-up bench starts from
 ngspice's transient operating point on purpose: with the start-up pull-downs fighting the holds no DC
-method converges, and that point is the held state the bench means. CI took 71 minutes on 8 cores
-(CI run of 81f5d0c) against its 30-minute aim: the rx bench's TX-on transients, at the tighter step
-control that accuracy asks for, took 44 to 50 minutes a corner and started after the cancel runs (listed in `signoff/pending`; the design notes
-give what was tried, and why 30 minutes is out of reach with these transients on 8 cores). The model's
+method converges, and that point is the held state the bench means. CI took 70 minutes on 8 cores
+(CI run of 90c29fe, with four other simulations on the machine) against its 30-minute aim: the rx
+bench's TX-on transients, at the tighter step control that accuracy asks for, took 40 to 45 minutes a
+corner and started after the cancel runs (listed in `signoff/pending`; the design notes give what was
+tried, and why 30 minutes is out of reach with these transients on 8 cores). The model's
 baseband takes the ideal 25% mixer's conversion and the
 TIA's static output range: it is meant for the trim's readings and their clip, not for the
 receiver's gain, which the rx bench measures on transistors.

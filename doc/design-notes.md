@@ -467,6 +467,16 @@ KLU, tmax 20 ps in every run. The seconds are wall time, with 12 to 16 simulatio
   TX on at typical). At the tighter control G_off - G_on is +0.002 dB at typical and +0.018 dB at
   slow. The bench now runs both transients with the trapezoidal rule, TX off at 1e-3 and TX on at
   1e-4; TX on stays open at slow, with 0.030 dB as its best figure.
+- **Fourth attempt: the trapezoidal rule at 5e-5** for TX on, against 5e-6 (a scratch copy of the
+  bench on a4cc468 with the trapezoidal rule and that reltol, the TX-off runs left out, `signoff sim
+  ... rx_convergence --corner typical,slow`, run beside the CI run of 90c29fe): typical 27.5400 dB
+  (44558 timepoints, 2646 s) and 27.5458 dB (93338, 4070 s), moved +0.006 dB; slow 26.9421 dB (39355,
+  2276 s) and 26.9767 dB (80496, 3669 s), moved +0.035 dB. At slow the TX-on gain reads 26.941,
+  26.942, 26.971 and 26.977 dB at 1e-4, 5e-5, 1e-5 and 5e-6: a step of 0.03 dB between 5e-5 and 1e-5
+  and little change on either side of it, as gear's readings at slow had (27.024, 27.025, 26.999 and
+  26.987 dB). Not a power of reltol, then, but a change of regime between 5e-5 and 1e-5 at slow only,
+  whose cause was not found; a tenfold test that starts at 5e-5 or above straddles it. 5e-5 is not
+  taken (1.25 to 1.29 times the timepoints, and no better at slow).
 - **The charge tolerance.** ngspice bounds each capacitor's truncation error by reltol times the
   larger of its charge and chgtol (1e-14 C) over the step, so a device charge under 10 fC is held
   only to reltol x 1e-14 C / step, about reltol x 1 mA at a 10 ps step, which is more than the desired
@@ -622,6 +632,11 @@ pairs), and trim_reg on the kit's standard cells adds 528 MOS that sit still aft
   from these transients, and `ci-time` stays open. The CI run of 81f5d0c, the same benches with only
   two other simulations on the machine for its first 33 minutes, took 70 min 44 s: TX off 23 to 25
   and TX on 44 to 50 minutes a corner, every figure the same to the digit.
+- **The trapezoidal rule** (CI run of 90c29fe, 69 min 38 s, with the four simulations of the fourth
+  convergence attempt on the same machine throughout). The rx transients now run the trapezoidal
+  rule, which takes about 23% fewer timepoints than gear at the same reltol: TX off 23541 to 28078
+  timepoints (23 to 26 min a corner), TX on 51028 to 62800 (40 to 45 min), against 29663 to 33519 and
+  67589 to 78146 with gear. The TX-on transient still holds CI over 60 minutes.
 
 ## Real-number model
 
