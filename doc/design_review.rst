@@ -277,7 +277,7 @@ stands in the design.
      - medium
      - Budget written with its packing; where it cannot fit, ci-time stays open with its figure.
      - ``.ci/run`` wall time and core count; each bench's ngspice time
-     - open: the CI run of 90c29fe took 69 min 38 s; ci-time stands in ``signoff/pending``
+     - open: the CI run of b19ced1 took 58 min 42 s; ci-time stands in ``signoff/pending``
    * - P4
      - A larger desired tone cannot lower the transient's error, which comes through the tone and
        scales with it.

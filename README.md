@@ -53,7 +53,8 @@ TX- branches (r_s = 1). C likewise.
 All figures are from the CI run of commit 90c29fe (`.ci/run` in a clean clone with an empty HOME:
 `signoff run` on `signoff/canceller.toml` and on `signoff/ishcan.toml`, SIGNOFF PASS on both; 69
 minutes 38 seconds of wall time on 8 cores, with four other simulations of the convergence test on
-the same machine throughout). The datasheet, `doc/datasheet.md`, is generated from that run by `make datasheet`
+the same machine throughout). The CI run of b19ced1 (the datasheet commit) gave every figure of
+the sign-off to the digit in 58 minutes 42 seconds, with nothing else on the machine. The datasheet, `doc/datasheet.md`, is generated from that run by `make datasheet`
 and holds every row at every corner with its margin. The canceller is simulated from its drawn
 layout, extracted with wiring capacitance; the balun, LNTA, mixer, LO generator, TIAs and bias are
 schematics with estimated wire loads (signoff marks each row "met on the schematic" for that reason).
@@ -248,10 +249,9 @@ with estimated wire loads. The rx transients run the trapezoidal rule at ngspice
 1e-4 (TX on), chosen by the tenfold test, which the TX-on setting passes at typical and not at slow:
 the gain drop is uncertain by about 0.03 dB (design notes, gain-drop convergence). The TIA start-up bench starts from
 ngspice's transient operating point on purpose: with the start-up pull-downs fighting the holds no DC
-method converges, and that point is the held state the bench means. CI took 70 minutes on 8 cores
-(CI run of 90c29fe, with four other simulations on the machine) against its 30-minute aim: the rx
-bench's TX-on transients, at the tighter step control that accuracy asks for, took 40 to 45 minutes a
-corner and started after the cancel runs (listed in `signoff/pending`; the design notes give what was
+method converges, and that point is the held state the bench means. CI took 59 minutes on 8 cores
+(CI run of b19ced1) against its 30-minute aim: the rx bench's TX-on transients, at the tighter step
+control that accuracy asks for, took 34 to 41 minutes a corner and started after the cancel runs (listed in `signoff/pending`; the design notes give what was
 tried, and why 30 minutes is out of reach with these transients on 8 cores). The model's
 baseband takes the ideal 25% mixer's conversion and the
 TIA's static output range: it is meant for the trim's readings and their clip, not for the

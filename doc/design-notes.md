@@ -636,7 +636,9 @@ pairs), and trim_reg on the kit's standard cells adds 528 MOS that sit still aft
   convergence attempt on the same machine throughout). The rx transients now run the trapezoidal
   rule, which takes about 23% fewer timepoints than gear at the same reltol: TX off 23541 to 28078
   timepoints (23 to 26 min a corner), TX on 51028 to 62800 (40 to 45 min), against 29663 to 33519 and
-  67589 to 78146 with gear. The TX-on transient still holds CI over 60 minutes.
+  67589 to 78146 with gear. The CI run of b19ced1, the same benches with nothing else on the
+  machine, took 58 min 42 s: TX off 17 to 20 and TX on 34 to 41 minutes a corner, every figure the
+  same to the digit. The TX-on transient still holds CI near an hour.
 
 ## Real-number model
 
