@@ -54,7 +54,8 @@ All figures are from the CI run of commit 90c29fe (`.ci/run` in a clean clone wi
 `signoff run` on `signoff/canceller.toml` and on `signoff/ishcan.toml`, SIGNOFF PASS on both; 69
 minutes 38 seconds of wall time on 8 cores, with four other simulations of the convergence test on
 the same machine throughout). The CI run of b19ced1 (the datasheet commit) gave every figure of
-the sign-off to the digit in 58 minutes 42 seconds, with nothing else on the machine. The datasheet, `doc/datasheet.md`, is generated from that run by `make datasheet`
+the sign-off to the digit in 58 minutes 42 seconds, with nothing else on the machine. The datasheet, `doc/datasheet.md`, is generated from the run of
+90c29fe by `make datasheet`
 and holds every row at every corner with its margin. The canceller is simulated from its drawn
 layout, extracted with wiring capacitance; the balun, LNTA, mixer, LO generator, TIAs and bias are
 schematics with estimated wire loads (signoff marks each row "met on the schematic" for that reason).

@@ -459,10 +459,11 @@ KLU, tmax 20 ps in every run. The seconds are wall time, with 12 to 16 simulatio
   | | TX on | 1e-4 | 26.9413 dB | 31391 | 958 | |
   | | | 1e-5 | 26.9710 dB | 64738 | 1725 | +0.0297 dB |
 
-  TX off passes at both corners with a third of gear's move; TX on passes at typical (0.012 dB) and
-  misses at slow by 0.010 dB (0.030 dB). Gear read the TX-off gain 0.02 dB under the trapezoidal
-  rule even at 1e-4 (27.527 against 27.547 dB at typical, 26.970 against 26.989 dB at slow), and its
-  reading rose as the step fell: gear's numerical damping, which the trapezoidal rule does not have.
+  TX off passes at both corners (0.001 and 0.005 dB, against gear's 0.014 and 0.006 dB); TX on
+  passes at typical (0.012 dB) and misses at slow by 0.010 dB (0.030 dB). Gear read the TX-off gain
+  0.02 dB under the trapezoidal rule even at 1e-4 (27.527 against 27.547 dB at typical, 26.970
+  against 26.989 dB at slow), and its reading rose as the step fell, as gear's numerical damping
+  would make it (the trapezoidal rule has none).
   The trapezoidal rule also takes 23% fewer timepoints at the same reltol (34560 against 44790 for
   TX on at typical). At the tighter control G_off - G_on is +0.002 dB at typical and +0.018 dB at
   slow. The bench now runs both transients with the trapezoidal rule, TX off at 1e-3 and TX on at
