@@ -1,20 +1,22 @@
-# ishcan: the receiver on transistors, its drawn canceller, its trim procedure and its sign-off
+# ishcan: the receiver on transistors, its drawn canceller, LNTA and mixer, its trim procedure and its sign-off
 CONFIG := signoff/ishcan.toml
 BENCHES := cancel rx nf loops lo_gen tia_startup port model logic flow
 CORNER ?= typical
 PYTHON ?= python3
-GDS := build/layout/canceller.gds
+DRAWN := canceller lnta mixer
 
 .PHONY: deps typical corners trim test check gmid layout gds datasheet convergence
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
-# the canceller drawn (gdstk, the kit's PCells through klayout); every bench simulates it extracted
+# the drawn blocks (gdstk, the kit's PCells through klayout); every bench simulates them extracted
 gds: deps
 	$(PYTHON) layout/canceller.py
+	$(PYTHON) layout/lnta.py
+	$(PYTHON) layout/mixer.py
 
-# every bench at the typical corner, the canceller extracted, the other blocks schematics, 27 C
+# every bench at the typical corner, the canceller, LNTA and mixer extracted, the other blocks schematics, 27 C
 typical: gds
 	signoff sim $(CONFIG) $(BENCHES) --corner typical
 
@@ -36,11 +38,11 @@ trim: gds
 test: deps
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-# the drawn canceller's picture, then its sign-off: DRC, LVS, C-only extraction and the
-# full-scale row on the extracted netlist (doc/canceller_layout.png is written by layout/picture.py)
+# each drawn block's picture (doc/BLOCK_layout.png, by layout/picture.py), then its sign-off: DRC,
+# LVS, C-only extraction and its own row on the extracted netlist at every corner
 layout: gds
 	$(PYTHON) layout/picture.py
-	signoff run signoff/canceller.toml
+	status=0; for b in $(DRAWN); do signoff run signoff/$$b.toml || status=1; done; exit $$status
 
 # what CI runs: the procedure's tests, every configuration in signoff/, then the open items
 check: test layout

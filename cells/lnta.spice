@@ -22,8 +22,6 @@ XRr2 ref gnd gnd rppd w=0.5u l=67.4u b=0                 $ 35k, as xrr1; same w 
 Mt tail vbp vdd vdd sg13_lv_pmos w=7.5u l=1u ng=1        $ half of the 15u diode in bias: 10 ua tail
 Ma1 da sns tail tail sg13_lv_pmos w=20u l=1u ng=2        $ 5 ua at id/w 0.25 (pmos_tt.csv l=1u): gm/id 18, vsg 0.4, sense input
 Ma2 vcmfb ref tail tail sg13_lv_pmos w=20u l=1u ng=2     $ as ma1, reference input; output rises with the sensed cm
-Mm1 da da gnd gnd sg13_lv_nmos w=3u l=1u ng=1            $ mirror load, 5 ua at id/w 1.7 (nmos_tt.csv l=1u, gm/id 15)
-Mm2 vcmfb da gnd gnd sg13_lv_nmos w=3u l=1u ng=1         $ as mm1
-Xw1 outp gnd cparasitic c=30f                            $ estimated wire load: drains of mn1, mp1 and the mixer feed
-Xw2 outm gnd cparasitic c=30f                            $ estimated wire load, as xw1
+Mm1 da da gnd gnd sg13_lv_nmos w=3u l=1u ng=2            $ mirror load, 5 ua at id/w 1.7 (nmos_tt.csv l=1u, gm/id 15); two 1.5u fingers, common centroid with mm2
+Mm2 vcmfb da gnd gnd sg13_lv_nmos w=3u l=1u ng=2         $ as mm1
 .ends lnta

@@ -11,10 +11,8 @@ M2p bim lo2 sp gnd sg13_lv_nmos w=104u l=0.13u ng=8   $ as m0p
 M2m bip lo2 sm gnd sg13_lv_nmos w=104u l=0.13u ng=8   $ as m0p
 M3p bqm lo3 sp gnd sg13_lv_nmos w=104u l=0.13u ng=8   $ as m0p
 M3m bqp lo3 sm gnd sg13_lv_nmos w=104u l=0.13u ng=8   $ as m0p
-XCbip bip gnd cap_cmim w=81.5u l=81.5u   $ 10 pf: 1.6 ohm at 10 mhz offset x 100 = holds the node low from 100 mhz up (tx residual)
-XCbim bim gnd cap_cmim w=81.5u l=81.5u   $ 10 pf, as above
-XCbqp bqp gnd cap_cmim w=81.5u l=81.5u   $ 10 pf, as above
-XCbqm bqm gnd cap_cmim w=81.5u l=81.5u   $ 10 pf, as above
-Xw1 sp gnd cparasitic c=20f   $ estimated wire load: switch-side node, four drains and the cap plate
-Xw2 sm gnd cparasitic c=20f   $ estimated wire load, as above
+XCbip bip gnd cap_cmim w=57.65u l=57.65u m=2   $ 10 pf: 1.6 ohm at 10 mhz offset x 100 = holds the node low from 100 mhz up (tx residual); two mims, the kit allows 5625 um2 a mim (MIM.g)
+XCbim bim gnd cap_cmim w=57.65u l=57.65u m=2   $ 10 pf, as above
+XCbqp bqp gnd cap_cmim w=57.65u l=57.65u m=2   $ 10 pf, as above
+XCbqm bqm gnd cap_cmim w=57.65u l=57.65u m=2   $ 10 pf, as above
 .ends mixer

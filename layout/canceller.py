@@ -1,13 +1,13 @@
 """canceller layout: two steered unit arrays, decode along the left edge, rfp trunk on TopMetal2,
 replica row buses on TopMetal1 fed from TopMetal2 spines, a gnd return strap apart from the tap ring."""
 import os
-import subprocess
-import sys
 
 import gdstk
 
+import pcell
+
 OUT = "build/layout/canceller.gds"
-PCELL_DIR = "build/layout/pcells"
+PCELL_DIR = "build/layout/pcells/canceller"
 
 ACTIV, POLY, CONT, PSD, NWELL = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0)
 M1, M2, M3, M4, M5, TM1, TM2 = (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0), (134, 0)
@@ -38,17 +38,6 @@ DEVICES = {
     "cap": ("cmim", {"w": "4.47u", "l": "4.47u"}),
     "ntap": ("ntap1", {"w": "1u", "l": "1u"}),
 }
-
-PCELL_SCRIPT = """
-import sys
-sys.path += [sys.argv[1] + '/python', sys.argv[1] + '/python/pycell4klayout-api/source/python']
-import klayout.db as db
-import sg13g2_pycell_lib
-ly = db.Layout()
-ly.technology_name = 'sg13g2'
-cell = ly.create_cell(sys.argv[2], 'SG13_dev', dict(a.split('=') for a in sys.argv[4:]))
-cell.write(sys.argv[3])
-"""
 
 # unit site: switch drains and passives at +-SW_DX about the centre line, TX+ left, TX- right
 SW_DX = 2.2
@@ -95,28 +84,6 @@ def via(cell, x, y, lo, hi, ends=False):
 
 def label(cell, layer, text, x, y):
     cell.add(gdstk.Label(text, (x, y), layer=layer[0], texttype=25))
-
-
-def pcells(lib):
-    kp = os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout"
-    # the kit's PCell library writes and deletes files of fixed names in the temporary folder, so
-    # two drawings at once (sign-off's faults, other worktrees) collide there: each gets its own
-    tmp = os.path.abspath(f"{PCELL_DIR}/tmp")
-    os.makedirs(tmp, exist_ok=True)
-    env = dict(os.environ, KLAYOUT_PATH=kp, TMPDIR=tmp)
-    py = os.environ.get("PYTHON_EXE", sys.executable)
-    os.makedirs(PCELL_DIR, exist_ok=True)
-    cells = {}
-    for key, (name, params) in DEVICES.items():
-        path = f"{PCELL_DIR}/{key}.gds"
-        args = [f"{k}={v}" for k, v in params.items()]
-        subprocess.run([py, "-c", PCELL_SCRIPT, kp, name, path] + args, env=env, check=True,
-                       stdout=subprocess.DEVNULL)
-        (c,) = [c for c in gdstk.read_gds(path).cells if c.name == name]
-        c.name = f"canc_{key}"
-        lib.add(c)
-        cells[key] = c
-    return cells
 
 
 def ptap(cell, x0, y0, x1, y1):
@@ -411,7 +378,7 @@ def ring(cell, x0, y0, x1, y1):
 
 def main():
     lib = gdstk.Library("canceller", unit=1e-6, precision=5e-9)
-    dev = pcells(lib)
+    dev = pcell.fetch(lib, DEVICES, PCELL_DIR, "canc")
     top = lib.new_cell("canceller")
 
     # left to right: tap ring and pin spines, decode, enable buses, the arrays, replica spines

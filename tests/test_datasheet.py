@@ -14,7 +14,7 @@ spec = importlib.util.spec_from_file_location("datasheet", ROOT / "doc" / "datas
 datasheet = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(datasheet)
 
-MAIN, CANCELLER = (datasheet.configuration(path) for path in datasheet.CONFIGURATIONS)
+MAIN, CANCELLER, LNTA, MIXER = (datasheet.configuration(path) for path in datasheet.CONFIGURATIONS)
 CORNERS = MAIN["corners"]
 GAIN_ROW = {"name": "conversion_gain", "min": 20}
 DROP_ROW = {"name": "gain_drop", "max": 1}
@@ -78,6 +78,8 @@ def build(tmp_path):
     for index, corner in enumerate(CORNERS):
         write_curves(folder, corner, index)
     write_run(tmp_path, CANCELLER, [("fs_r", corner, 4.1) for corner in CANCELLER["corners"]], {}, verdict="PASS")
+    for block, row, value in ((LNTA, "lnta_gm", -20.0), (MIXER, "mixer_zt", 50.0)):
+        write_run(tmp_path, block, [(row, corner, value) for corner in block["corners"]], {}, verdict="PASS")
     return tmp_path
 
 
@@ -119,11 +121,14 @@ def test_value_at_no_corner_fails():
 
 def test_sources_of_rows():
     rows = {row["name"]: row for row in MAIN["rows"]}
-    assert datasheet.source(MAIN, rows["cancel_typical"]) == "transistors, canceller extracted"
-    assert datasheet.source(MAIN, rows["loop_stability"]) == "schematic"
+    assert datasheet.source(MAIN, rows["cancel_typical"]) == "transistors, canceller, lnta extracted"
+    assert datasheet.source(MAIN, rows["conversion_gain"]) == "transistors, canceller, lnta, mixer extracted"
+    assert datasheet.source(MAIN, rows["loop_stability"]) == "transistors, lnta extracted"
+    assert datasheet.source(MAIN, rows["tia_startup"]) == "schematic"
     assert datasheet.source(MAIN, rows["model_search"]) == "model"
     assert datasheet.source(MAIN, rows["port_nf"]) == "bench circuit"
-    assert datasheet.source(CANCELLER, CANCELLER["rows"][0]) == "extracted"
+    for block in (CANCELLER, LNTA, MIXER):
+        assert datasheet.source(block, block["rows"][0]) == "extracted"
     unbuilt = dict(MAIN, benches={name: bench for name, bench in MAIN["benches"].items() if name != "model"})
     assert datasheet.source(unbuilt, rows["model_search"]) == "not built"
 
