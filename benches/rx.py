@@ -22,7 +22,11 @@ DESIRED_EMF = math.sqrt(8 * 50 * 1e-7)  # -40 dBm available at 50 ohm, volts pea
 CLOCK_HZ = 2.4e9  # twice the 1.2 GHz LO
 BASEBAND_HZ = 10e6  # 1.21 GHz desired tone against the 1.2 GHz LO
 CLOCK_START = 12 / CLOCK_HZ  # 5 ns: the clock waits until the leakage has crossed the 2 ns coupling network
-SETTLE, STEP = 60e-9, 10e-12  # 10 ns time constant of the baseband after the clock starts (13 ns at slow)
+# settling time before the read periods: the baseband's own time constant is 10 ns (13 ns at slow), but
+# on the extracted LNTA and mixer a slower tail stayed: after 60 ns the TX-off gain still fell 0.056 dB
+# from one 10 MHz period to the next at slow (0.031 at slow_cold, 0.014 at typical; design notes,
+# receiver on the extracted front end), so one whole period more is given to it
+SETTLE, STEP = 160e-9, 10e-12
 PERIODS = 2  # whole 10 MHz periods after the settling time, 120 LO cycles each
 STOP = SETTLE + PERIODS / BASEBAND_HZ
 LOAD_CHECK = 4e-9  # trim_reg loaded at 2 ns, its outputs settled after the bridges' 100 ps edges

@@ -9,8 +9,9 @@ sign cap_cmim C-DAC, 31 unit cells each, every branch steered to rfp or to groun
 sees the same load at every code. Its twelve code bits are found once per handset at final test by
 the Python procedure in `trim/`, which ships with the macro. Every block is transistors on the kit's
 sg13_lv devices, rppd resistors and MIM capacitors (the balun is a lumped model, as the kit has no
-inductor model for ngspice). The canceller is drawn (`layout/canceller.py`), passes the kit's DRC and
-LVS, and is simulated extracted in every bench that holds it.
+inductor model for ngspice). The canceller, the LNTA and the mixer are drawn (`layout/canceller.py`,
+`layout/lnta.py`, `layout/mixer.py`), pass the kit's DRC and LVS, and are simulated extracted in
+every bench that holds them.
 
 ```
   TX source -> 2 ns LC coupling network --(copied into the antenna EMF)---------+
@@ -133,9 +134,10 @@ On a fresh machine of this kind (Debian with ngspice 45, the IHP kit under `$PDK
     make typical     # the whole receiver on transistors at 27 C: every bench at the typical corner
     make check       # the procedure's tests, the canceller's and the receiver's sign-off, the open items
 
-`make check` is what CI runs (`.ci/run`). Other targets: `make layout` (draws the canceller with the
-kit's PCells, writes `doc/canceller_layout.png`, then signs it off as a drawn block: DRC, LVS, C-only
-extraction and its full-scale row), `make corners` (every corner and the canceller's mismatch
+`make check` is what CI runs (`.ci/run`). Other targets: `make layout` (draws the canceller, the
+LNTA and the mixer with the kit's PCells, writes `doc/canceller_layout.png`, `doc/lnta_layout.png`
+and `doc/mixer_layout.png`, then signs each off as a drawn block: DRC, LVS, C-only extraction and
+its own row at every corner), `make corners` (every corner and the canceller's mismatch
 samples, the receiver's whole sign-off), `make trim CORNER=slow` (the production search on the
 transistors at one corner, printing the R and C codes, their signs and the residual; with
 `TARGET=model`, on the real-number model), `make convergence` (the rx
@@ -143,11 +145,11 @@ transients' tenfold step-control test at typical and slow, about 1.5 hours on 8 
 (the procedure's tests alone), `make gmid` (the gm/ID tables), `make datasheet` (writes
 `doc/datasheet.md` and its plots from the last whole sign-off run under `build/signoff/`, such as the
 one that `make check` leaves; it simulates nothing and stops where there is no whole run). Every target that simulates draws the
-canceller first, into `build/layout/` (the GDS is never committed).
+three blocks first, into `build/layout/` (the GDS is never committed).
 
 The project needs the `signoff` command, which judges the benches against the specification's rows
-(`signoff/ishcan.toml` and `signoff/canceller.toml`, which include the locked
-`signoff/ishcan.limits.toml` and `signoff/canceller.limits.toml`). Its last line is the
+(`signoff/ishcan.toml`, `signoff/canceller.toml`, `signoff/lnta.toml` and `signoff/mixer.toml`,
+which include the locked `signoff/NAME.limits.toml` of each). Its last line is the
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the
 list of open items, `signoff/pending`, which CI prints.
 
@@ -230,8 +232,8 @@ optimum.
 | folder | contents |
 |---|---|
 | `cells/` | one block a file (`canceller`, `balun`, `lnta`, `mixer`, `lo_gen`, `tia`, `bias`), and the top `ishcan.spice` |
-| `layout/` | the canceller's gdstk script on the kit's PCells, and its picture |
-| `benches/` | the antenna port and coupling network, the front-end and receiver benches, block benches in `blocks/` |
+| `layout/` | the gdstk scripts of the canceller, the LNTA and the mixer on the kit's PCells (`pcell.py` fetches a PCell for all three), their pictures, and the canceller's coupling report |
+| `benches/` | the antenna port and coupling network, the front-end and receiver benches, the drawn blocks' own rows (`canceller_fs.sp`, `lnta_gm.sp`, `mixer_zt.sp`), block benches in `blocks/` |
 | `trim/` | the search, the case arithmetic, the ngspice session, the transistor and model targets |
 | `model/` | the real-number model (SystemVerilog, one module a block) and the model bench's cocotb tests |
 | `rtl/` | `trim_reg.sv`, its Icarus bench, its Yosys netlist for the kit's standard cells (SPICE for its transient, Verilog for d_cosim) and the d_cosim top |
@@ -239,7 +241,7 @@ optimum.
 | `gmid/` | the gm/ID table builder and its tables |
 | `signoff/` | the sign-off configurations, the locked limits and the open items |
 | `tests/` | pytest cases (`cases/` inputs written here), planted faults (`faults/`) |
-| `doc/` | the datasheet, its generator and plots, the design review with its coverage, the design notes with the crossed corners, the layout's picture |
+| `doc/` | the datasheet, its generator and plots, the design review with its coverage, the design notes with the crossed corners, the three drawings' pictures |
 
 ## Estimates and caveats
 

@@ -307,6 +307,168 @@ netlist (`build/signoff/canceller/netlists/canceller.spice`); the tries in betwe
   (`tests/faults/canceller_msb_cap_size.patch`) applied to a copy of 91c971f and drawn:
   model_gain_error 1.047 dB at typical (limit 0.5 dB).
 
+## Drawn LNTA and mixer
+
+### LNTA (`layout/lnta.py`, `signoff/lnta.toml`)
+
+Figures from `signoff run signoff/lnta.toml` and `signoff sim signoff/lnta.toml lnta_gm` on the
+working tree of fa49a09 with the new files; the per-node wiring summed from the run's extracted
+netlist (`build/signoff/lnta/netlists/lnta.spice`, every wiring capacitor of a net).
+
+- **The drawing.** Each input pair is one row of two-finger units at the schematic's finger width
+  (NMOS 26 units of 2 x 7 um, PMOS 42 of 2 x 9.75 um, 1.6 um pitch), ABBA ABBA .. between a dummy unit
+  at each end, each row in its own guard ring (p+ ring on gnd around the NMOS, n+ ring on vdd in the
+  well around the PMOS). The two devices share no net, so each unit has its own active: every unit
+  has the same diffusion and neighbours, the dummies give the end units the same poly neighbours and
+  well edge, and ABBA is common centroid. The drains face each other on two 2.5 um Metal3 straps
+  (outp, outm) between the rows; each row's source straps (Metal3 and Metal4, 3 um each) and gate
+  lines lie on its far side, out to the cross-coupling MIMs, which are mirrored about the block's
+  axis with tabs of one length on both MIMs of a pair. The CMFB pair is one ABBA four-finger row
+  with its mirror above it on the same stripes (common centroid); the resistors are straight rppd
+  segments in mirrored banks. NoMetFiller over the block. 18,786 um2 (185.1 x 101.5 um), 1006 fF
+  of wiring in all; DRC clean, LVS 22 devices and 10 ports matched (dummies dropped).
+- **MIM orientation.** Bottom plate (Metal5) on the source, top plate on the gate, as the schematic
+  had it: at the source the bottom plate's substrate capacitance adds to the input node, whose match
+  the receiver re-centres; at the gate it would divide the coupling, C / (C + Cgg + Cbottom), and
+  cut the doubled gm.
+- **Straps.** Process specification 2.15 (given for 11 years at 105 C, so it holds at 85 C):
+  Metal2 to Metal5 2 mA/um above 0.3 um. Source straps 3 um of Metal3 and Metal4 in parallel: 12 mA
+  allowed against 4 mA; drain straps 2.5 um of Metal3: 5 mA. From the port into the sources at the
+  high corner's sheet resistance (2.13, 103 mohm/sq; Via2 20 ohm a cut): sn1 13.8 sq of strap (R/3
+  as seen by a current drawn uniformly) and 24 stripes of Metal2 with six Via2 each in parallel,
+  0.449 ohm at 27 C and 0.513 ohm at 85 C; sn2 0.518 and 0.595 ohm; sp1 (22.3 sq) 0.511 and 0.598
+  ohm; sp2 0.552 and 0.647 ohm. The B device's feed is higher by 0.04 to 0.08 ohm because its strap
+  is the outer one. Extraction is capacitance only, so this resistance is in no simulated figure
+  (it was not added to a bench). The NMOS drain
+  stripe's Metal1 carries up to 238 uA before its Via1s, 66% of the 0.36 mA rule.
+- **What the source feeds cost NF.** A scratch copy of `benches/frontend.inc` with the four feeds'
+  resistances at 85 C and the high corner (0.513, 0.595, 0.598 and 0.647 ohm) in series between the
+  balun and the LNTA, `signoff sim signoff/ishcan.toml nf --corner slow` on 64f0f6c: NF 5.188 dB
+  against 5.021 dB without them (codes zero 3.427 against 3.261 dB), S11 -14.08 against -13.78 dB.
+  The receiver's NF rows, on a capacitance-only extraction, leave this 0.17 dB out; the limit of
+  5.5 dB holds with it.
+- **DRC: 45 contact errors** (CntB.a, CntB.a1, CntB.b, Cnt.a) in the first drawing. Cause: the
+  ties' contact columns drawn at the vias' 0.19 um. Fix: 0.16 um contacts. **67 M1.d** (Metal1 area):
+  gate-contact pads of 0.078 um2; fix: 0.30 x 0.32 um pads.
+- **LVS: da split in two nets.** Ma's two outer stripes each ran on Metal2 to the mirror, but the
+  two sides were never joined. Fix: a Metal3 bar across Ma.
+- **outp carried 198 fF of wiring, 109 fF of it to sp1.** Cause: Metal2 over each drain stripe's
+  whole finger beside the sources' Metal2. Fix: Metal2 only over the drain stripe's last 2 um (four
+  Via1): outp 132 fF, sn1 to outp 47 to 29 fF; gm at slow -32.452 to -32.396 dB.
+- **A and B units wired unalike.** A's source stripes stopped at the inner strap and its gate
+  risers at the inner line; sn1 read 116 fF against 135 fF on sn2, gp1 to sp1 37 against 59 fF on
+  gp2 to sp2. Fix: every stripe and riser runs to the outer strap and line: sn1 138.2 and sn2 139.2,
+  sp1 259.0 and sp2 261.6 fF, each gate to its own source 35.0 / 34.9 fF (NMOS) and 59.3 / 59.0 fF
+  (PMOS). Left: the cross-coupling wiring differs (gn1 to sn2 8.9 against gn2 to sn1 4.3 fF), in
+  parallel with the 2 and 4 pF MIMs (0.2% of them); sn1 to sn2 44.8 fF and sp1 to sp2 85.9 fF,
+  adjacent stripes at 1.6 um pitch (a wider pitch was not tried).
+- **The row's bench held cells with no layout.** With the balun and the bias cell as cells with
+  `layout = ""`, every drawn check only noted them, but the spec check failed the row ("balun, bias
+  has no layout yet; met on the schematic"); including their schematics from the deck stopped ngspice,
+  since kit devices in an included file are not mapped. Fix: the balun, coupled inductors that the
+  kit has no model for, comes in as a model file (`[spice] include`, as `signoff help drawn` says for
+  inductors), and the deck stands in for the bias cell with its LNTA branch (Mr, Mc, Mpd, Mpn, Mnd as
+  in `cells/bias.spice`); gm_db read the same to the printed digit (-32.040 dB at typical, -32.398 dB
+  at slow) as with the bias cell.
+- **The mirror Mm1/Mm2** is drawn as two 1.5 um fingers each for its common centroid; its schematic
+  line now says ng=2 (it said ng=1, which LVS does not compare).
+- **The row `lnta_gm`**: the schematic with its 30 fF wire loads read -31.941, -32.298, -31.811 and
+  -31.625 dB S at typical, slow, slow_cold and fast (`signoff sim signoff/lnta.toml lnta_gm
+  --schematic`), so the floor is -32.298 - 0.5 = -32.80 dB. Extracted: -32.040, -32.398, -31.906,
+  -31.716 dB; 0.40 dB of margin at slow. The drawing costs 0.10 dB against the schematic with its
+  estimated loads.
+- **Planted slip** (`tests/faults/lnta_mim_wrong_source.patch`): xcn2's bottom-plate tab on the sn2
+  strap, so that xcn2 joins gn2 to its own source; caught by LVS ("port sn1 lacks 1 cap_cmim bottom
+  plate; port sn2 also has 1 cap_cmim bottom plate").
+
+### Mixer (`layout/mixer.py`, `signoff/mixer.toml`)
+
+Figures from `signoff run signoff/mixer.toml` on the working tree of fa49a09 with the new files (the
+whole run), `--only drc,lvs,pex` for the tries in between, and each net's wiring capacitors summed
+from the run's extracted netlist (`build/signoff/mixer/netlists/mixer.spice`).
+
+- **The drawing.** Each 104 um switch is two 52 um halves (four 13 um fingers); each quad is one row
+  of halves A B C D D C B A, with grounded dummies and substrate ties at the row ends, the I row above
+  the Q row, back to back. Each row carries its four signal lines over its fingers, in the order gnd,
+  bb+, sp, sm, bb-, gnd (Metal3 doubled on Metal4), an order that is its own mirror with p and m
+  swapped, so both sides see the same neighbours. The LO lines run beyond the gate end of the fingers,
+  away from sp and sm, and cross only gate straps; the two lines of a quad swap tracks at the middle
+  of the row, so every switch has one short and one long gate strap. The coupling MIMs sit left and
+  right of the column, the baseband MIMs above (I) and below (Q) on one grounded Metal5 sheet.
+  49,885 um2 (243.4 x 205.0 um, 37,246 um2 of it MIM), 739.5 fF of wiring; DRC clean, LVS matched.
+- **MIM orientation.** Coupling MIMs: top plate on the LNTA's output (inp, inm), bottom plate on the
+  switch side (sp, sm), whose low impedance makes the bottom plate's substrate capacitance cost
+  least; at the LNTA's high-impedance output it would shunt signal current. Baseband MIMs: bottom
+  plate on gnd.
+- **An 81.5 um MIM breaks MIM.g** (at most 5625 um2 a MIM; 81.5 um square is 6642 um2), read in the
+  kit's layout rules before drawing: the schematic's baseband capacitors had never been drawable. Fix:
+  each 10 pF is two 57.65 um MIMs (6647 um2 in all), `m=2` on its line in `cells/mixer.spice`.
+- **The first drawing had a few vias where all the signal current passes** (found by counting cuts
+  after it had passed DRC and LVS; extraction is capacitance only, so no row shows it): sp and sm on
+  tracks between the rows, crossing at the middle through one pair of Via3 cuts, each strap meeting
+  its track with one or two Via2 cuts: tens of ohms at the process specification's 20 ohm a cut
+  against a 12 ohm switch. Fix: each row's own signal lines over its fingers, five Via2 cuts wherever
+  a strap meets its line, sp and sm onto a Metal5 tab of the coupling MIM through 60 Via4, the
+  baseband lines up through 30 Via4 and 9 TopVia1 to a 3.4 um TopMetal1 riser. `python3
+  layout/mixer.py` prints one switch's path at the high corner: 4.81 ohm in all (about 2.5 ohm with
+  typical cuts and sheets). The schematic at slow with those resistors put in series (scratch copy)
+  read 54.7509 against 54.7760 dBohm, -0.025 dB: the mixer is driven by a current, so series
+  resistance costs headroom at the RF node rather than gain.
+- **The near and far LO lines were loaded unalike** (lo0 and lo1 28.5 fF, lo2 and lo3 32.9 fF), from
+  the far line's longer gate straps. Fix: the track swap at the middle of each row: 23.50 and 23.47
+  fF now (14.2 fF of it to gnd, 5.0 fF to the other line of the quad, about 1.1 fF to each of sp and
+  sm and 1.0 to 1.1 fF to each baseband node of its quad).
+- **inp reached bip and bqp through 3.8 fF**, top plate to top plate across 2.2 um. Fix: a grounded
+  TopMetal1 guard between the coupling and baseband MIMs: 0.86 fF.
+- **DRC on the way**: Cnt.c at the row-end ties (contacts counted from one end overran the active);
+  M5.c1 at the sm tab; V1.b between a tie's own Via1 and the gnd line's.
+- **Wiring**: sp 229.4 fF and sm 228.9 fF (60 fF to gnd, which holds the coupling MIM's bottom
+  plate over the substrate; 142 fF to the baseband nodes, the source and drain stripes side by side
+  along the fingers, in parallel with the switches and at RF ground on the baseband side; 15.9 fF
+  between them); inp and inm 24.35 fF; the baseband nodes 124.6 to 128.0 fF beside 10 pF. The
+  estimate was 20 fF on sp and sm.
+- **The row's bench held lo_gen with no layout**, and the spec check failed the row as "met on the
+  schematic", as for the LNTA. Fix: the bench (`benches/mixer_zt.sp`) drives the LO lines from copies
+  of lo_gen's final drivers (56 um PMOS, 24 um NMOS), each phase's gates from an ideal 25% pulse with
+  35 ps edges (the edge of lo_gen's NAND stage at typical), and holds no cell but the mixer. It is a
+  third of the block bench's length: a 450 ns run on the schematic read within 0.002 dB of the settled
+  figure over a 100 ns window from 50 ns, so it settles 50 ns and reads 50 to 150 ns.
+- **The row `mixer_zt`**: the schematic with its two 20 fF loads put back for the run read 54.921,
+  54.866, 54.862 and 54.948 dBohm at typical, slow, slow_cold and fast (`signoff sim
+  signoff/mixer.toml mixer_zt --schematic --corner typical,slow,slow_cold,fast`), so the floor is
+  54.862 - 0.5 = 54.36 dBohm. Extracted: 54.891, 54.833, 54.831 and 54.918 dBohm, 0.03 dB under the
+  schematic and 0.47 dB over the floor at slow_cold. With lo_gen's schematic as the LO (the bench's
+  first form) the extracted figures were 0.01 to 0.08 dB lower (54.861, 54.757, 54.751, 54.904).
+- **Convergence of the bench's step control** (tran 2p 150n 50n 5p, gear, reltol 1e-4): a scratch copy
+  at typical with a quarter of the step (tran 0.5p 150n 50n 1.25p) and reltol 1e-5 read 54.8934
+  against 54.8910 dBohm on the extracted mixer, +0.0025 dB against the 0.47 dB margin (93326 against
+  30974 timepoints).
+- **Planted slip** (`tests/faults/mixer_iq_swap.patch`): the I half M2m takes its baseband side down
+  into the Q half below (bqp): an I switch on a Q line, caught by LVS ("sg13_lv_nmos: 9 in the layout,
+  8 in the schematic ... port bqp also has 1 sg13_lv_nmos source/drain").
+- Left alone: each LO line sees bb- about 0.1 fF more than bb+; the gates are contacted at one
+  finger end only; the I and Q LO pins are on opposite edges of the block, so the receiver's LO route
+  reaches both.
+
+### The receiver on the extracted front end
+
+- **The rx transients were no longer settled at slow** (`.ci/run` of 64f0f6c, the first run with the
+  LNTA and the mixer extracted): the TX-off gain fell 0.0555 dB from the first 10 MHz period to the
+  second at slow (0.0309 at slow_cold, 0.0135 at typical, 0.0012 at fast; on the schematic blocks
+  0.0304 at slow and 0.0071 at typical), past the 0.05 dB that rx_settled allows, so the bench gave no
+  gain drop at slow. The settling time was 60 ns, for the baseband's own 10 to 13 ns; the remaining
+  tail is slower than that and its node was not found in the time there was (the TX-on gain fell
+  0.0418 dB at slow). Fix: 160 ns of settling, one whole period more, before the two read periods:
+  a tail of up to about 500 ns would shrink under 0.05 dB over it. Cost: 420 ns against 260 ns of
+  transient, about 1.5 times the rx bench's time.
+- The other rows of that run, every corner, against the CI run of 90c29fe (schematic LNTA and
+  mixer): conversion gain 27.27 dB at typical and 26.58 dB at slow (27.53 and 26.96), the extracted
+  mixer's switch nodes carrying 229 fF (20 fF estimated), 142 fF of it to the baseband nodes; NF
+  5.021 dB at slow (5.03), S11 -10.88 dB at fast (-10.89), so the match did not need centring again;
+  power 20.93 mW (20.74); loops 61.5 deg at fast; model 0.164 dB and 1.67 deg; lo_gen's fmax 5.0 GHz
+  at typical and 4.0 GHz at slow and slow_cold (5.25 and 4.25) with the extracted mixer as its load:
+  the row's limit is met with no 0.25 GHz step to spare.
+
 ## Crossed corners
 
 Each block's shortest bench, run once outside CI at crossings of the specification's ranges that the
@@ -478,6 +640,22 @@ KLU, tmax 20 ps in every run. The seconds are wall time, with 12 to 16 simulatio
   26.987 dB). Not a power of reltol, then, but a change of regime between 5e-5 and 1e-5 at slow only,
   whose cause was not found; a tenfold test that starts at 5e-5 or above straddles it. 5e-5 is not
   taken (1.25 to 1.29 times the timepoints, and no better at slow).
+- **Run again on the extracted front end** (the LNTA and the mixer drawn and extracted): the bench
+  `rx_convergence` as it stands (trapezoidal rule, TX off 1e-3 and TX on 1e-4 against tenfold
+  tighter), `signoff sim signoff/ishcan.toml rx_convergence --corner slow` on 64f0f6c, its four
+  simulations beside the CI run of that commit; typical was not run again (it passed in the third
+  attempt, and the machine had no room for four more):
+
+  | corner | transient | reltol | gain I | timepoints | s | moved |
+  |---|---|---|---|---|---|---|
+  | slow, R +26 C +6 | TX off | 1e-3 | 26.6046 dB | 14488 | 419 | |
+  | | | 1e-4 | 26.5957 dB | 28626 | 950 | -0.0089 dB |
+  | | TX on | 1e-4 | 26.6154 dB | 28656 | 1023 | |
+  | | | 1e-5 | 26.5884 dB | 61090 | 2220 | -0.0270 dB |
+
+  TX off passes (0.009 dB); TX on misses at slow by 0.007 dB, as on the schematic front end (0.030
+  dB). At the tighter control G_off - G_on is +0.007 dB; at the bench's, -0.011 dB. The extracted
+  mixer and LNTA moved the conversion gain at slow from 26.99 to 26.60 dB (TX off at 1e-4).
 - **The charge tolerance.** ngspice bounds each capacitor's truncation error by reltol times the
   larger of its charge and chgtol (1e-14 C) over the step, so a device charge under 10 fC is held
   only to reltol x 1e-14 C / step, about reltol x 1 mA at a 10 ps step, which is more than the desired
