@@ -30,13 +30,14 @@ LAYOUT_TEXT = {
               "lines leaving at the top (lo0, lo2) and the bottom (lo1, lo3); the two coupling MIMs beside "
               "them and the eight halves of the baseband MIMs above and below, inside a substrate tap ring."),
 }
-# each drawn block's configuration: its section's title and what its own row measures
+# each drawn block's configuration: the block's name in the text and what its own row measures
 DRAWN = {
-    "canceller": ("The canceller alone", "its full-scale Norton current into a held rfp at 1.1 GHz"),
-    "lnta": ("The LNTA alone", "its transconductance at 1.2 GHz from the antenna through the balun's "
-             "secondaries into the mixer stand-in, with the bias cell and a fixed canceller stand-in"),
-    "mixer": ("The mixer alone", "its conversion transimpedance at 10 MHz, driven by the LO generator "
-              "from a 2.4 GHz clock, from an LNTA stand-in at 1.21 GHz into TIA stand-ins"),
+    "canceller": ("canceller", "its full-scale Norton current into a held rfp at 1.1 GHz"),
+    "lnta": ("LNTA", "its transconductance at 1.2 GHz from the antenna through the balun's secondaries "
+             "into the mixer stand-in, with the bias cell's LNTA branch and a fixed canceller stand-in"),
+    "mixer": ("mixer", "its conversion transimpedance at 10 MHz, its LO lines driven by copies of the LO "
+              "generator's final drivers from ideal 25% pulses, from an LNTA stand-in at 1.21 GHz into TIA "
+              "stand-ins"),
 }
 VALUE_COLUMNS = ["row", "where", "value", "unit", "netlist"]
 TABLE_COLUMNS = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
@@ -616,10 +617,10 @@ def drawn_sections(configs, runs):
     """One section a drawn block: its rows at every corner and its checks."""
     parts = []
     for config, run in zip(configs, runs):
-        title, row = DRAWN[config["name"]]
-        parts.append(f"""### {title}
+        block, row = DRAWN[config["name"]]
+        parts.append(f"""### The {block} alone
 
-The drawn {config['name']} is signed off on its own (`signoff/{config['name']}.toml`): the kit's DRC deck,
+The drawn {block} is signed off on its own (`signoff/{config['name']}.toml`): the kit's DRC deck,
 LVS, C-only extraction, and {row}, on the extracted netlist at every corner.
 
 {spec_table(config, run)}
@@ -726,7 +727,10 @@ tone is stood in for by one .ac reading of the LNTA's output current at 1.1 GHz.
 NF is a .noise estimate of the LNTA's output current into a fixed load standing in for the mixer's
 input impedance, referred to the antenna's 50 ohm at 290 K, with the canceller at the codes trimmed
 for -10 dBm of leakage at 45, 135, 225 and 315 deg. ngspice has no periodic noise analysis, so the
-mixer's noise folding is not in it. The curves take the worst of the four codes at each frequency.
+mixer's noise folding is not in it. The extraction is capacitance only, so the resistance of the
+LNTA's source feeds (0.51 to 0.65 ohm a feed at 85 C and the high sheet corner) is not in it either:
+with those resistors in series, NF at slow read 5.19 dB against 5.02 dB (a scratch `signoff sim` of
+nf on 64f0f6c; design notes, drawn LNTA). The curves take the worst of the four codes at each frequency.
 The codes, found by the same search on the transistors, are:
 
 {nf_codes_table(found)}

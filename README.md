@@ -51,64 +51,74 @@ TX- branches (r_s = 1). C likewise.
 
 ## Results
 
-All figures are from the CI run of commit 90c29fe (`.ci/run` in a clean clone with an empty HOME:
-`signoff run` on `signoff/canceller.toml` and on `signoff/ishcan.toml`, SIGNOFF PASS on both; 69
-minutes 38 seconds of wall time on 8 cores, with four other simulations of the convergence test on
-the same machine throughout). The CI run of b19ced1 (the datasheet commit) gave every figure of
-the sign-off to the digit in 58 minutes 42 seconds, with nothing else on the machine. The datasheet, `doc/datasheet.md`, is generated from the run of
-90c29fe by `make datasheet`
-and holds every row at every corner with its margin. The canceller is simulated from its drawn
-layout, extracted with wiring capacitance; the balun, LNTA, mixer, LO generator, TIAs and bias are
-schematics with estimated wire loads (signoff marks each row "met on the schematic" for that reason).
-Corners: typical (tt, 1.20 V, 27 C), slow (ss, 1.14 V, 85 C), slow_cold (ss, 1.14 V, -40 C), fast
-(ff, 1.26 V, -40 C); passives follow (wcs at the slow corners, bcs at fast).
+All figures are from the CI run of commit b515028 (`.ci/run` in a clean clone with an empty HOME:
+`signoff run` on `signoff/canceller.toml`, `signoff/lnta.toml`, `signoff/mixer.toml` and
+`signoff/ishcan.toml`, SIGNOFF PASS on all four; 72 min 37 s of wall time on 8 cores, with nothing
+else on the machine). The datasheet, `doc/datasheet.md`, is generated from that run by `make datasheet`
+and holds every row at every corner with its margin. The canceller, the LNTA and the mixer are
+simulated from their drawn layouts, extracted with wiring capacitance only; the balun (a lumped
+model), the LO generator, the TIAs and the bias cell are schematics, the LO generator and the TIAs
+with estimated wire loads (signoff marks each row of the receiver "met on the schematic" for that
+reason). Corners: typical (tt, 1.20 V, 27 C), slow (ss, 1.14 V, 85 C), slow_cold (ss, 1.14 V,
+-40 C), fast (ff, 1.26 V, -40 C); passives follow (wcs at the slow corners, bcs at fast).
 
 | row | limit | typical | worst corner | source |
 |---|---|---|---|---|
-| cancellation at 1.1 GHz after trim, typical | at least 25 dB | 30.3 dB | | extracted canceller |
-| cancellation, every corner, 5 mismatch samples each | at least 22 dB | 30.24 dB (least sample) | 27.6 dB (fast, sample 3) | extracted canceller |
-| width with at least 15 dB of cancellation | at least 15 MHz | 24.96 MHz | 22.43 MHz (fast) | extracted canceller |
-| width with at least 20 dB of cancellation (stretch, typical) | at least 10 MHz | 12.8 MHz | | extracted canceller |
-| conversion gain, antenna to baseband I, 1.21 GHz in, 1.2 GHz LO | at least 20 dB | 27.53 dB | 26.96 dB (slow) | transistors, canceller extracted, code through trim_reg in d_cosim |
-| gain drop with -10 dBm of leakage, trimmed (G_off - G_on beside it) | at most 1 dB | 0.003 dB (-0.003) | 0.016 dB (slow, -0.016) | transistors, canceller extracted, code through trim_reg in d_cosim; uncertain by about 0.03 dB (below) |
-| NF of the LNTA at the trimmed codes, 1.2 GHz (.noise estimate) | at most 5.5 dB | 4.32 dB | 5.03 dB (slow) | transistors, canceller extracted |
-| power, typical | at most 24 mW | 20.74 mW | | transistors, canceller extracted, code through trim_reg in d_cosim |
-| S11 at 1.2 GHz, trimmed codes (stretch) | at most -10 dB | -12.66 dB | -10.89 dB (fast) | transistors, canceller extracted |
-| least phase margin of every feedback loop | at least 45 deg | 66.3 deg | 61.5 deg (fast, TIA CMFB) | schematic, TIA biased from the bias cell |
-| model agreement (gain, phase) and search accuracy over 200 draws | 0.5 dB, 3 deg, 95% | 0.153 dB, 1.59 deg, 100% | 0.164 dB (fast), 1.66 deg (slow), 100% at every corner | model, parameters from block simulations with the extracted canceller |
+| cancellation at 1.1 GHz after trim, typical | at least 25 dB | 30.3 dB | | canceller and LNTA extracted |
+| cancellation, every corner, 5 mismatch samples each | at least 22 dB | 30.24 dB (least sample) | 27.6 dB (fast, sample 3) | canceller and LNTA extracted |
+| width with at least 15 dB of cancellation | at least 15 MHz | 24.96 MHz | 22.43 MHz (fast) | canceller and LNTA extracted |
+| width with at least 20 dB of cancellation (stretch, typical) | at least 10 MHz | 12.8 MHz | | canceller and LNTA extracted |
+| conversion gain, antenna to baseband I, 1.21 GHz in, 1.2 GHz LO | at least 20 dB | 27.27 dB | 26.55 dB (slow) | transistors, canceller, LNTA and mixer extracted, code through trim_reg in d_cosim |
+| gain drop with -10 dBm of leakage, trimmed (G_off - G_on beside it) | at most 1 dB | 0.004 dB (-0.004) | 0.024 dB (slow, -0.024) | transistors, canceller, LNTA and mixer extracted, code through trim_reg in d_cosim; uncertain by about 0.03 dB (below) |
+| NF of the LNTA at the trimmed codes, 1.2 GHz (.noise estimate) | at most 5.5 dB | 4.31 dB | 5.02 dB (slow) | transistors, canceller and LNTA extracted; 0.17 dB more at slow with the LNTA's source feeds' resistance (below) |
+| power, typical | at most 24 mW | 20.93 mW | | transistors, canceller, LNTA and mixer extracted, code through trim_reg in d_cosim |
+| S11 at 1.2 GHz, trimmed codes (stretch) | at most -10 dB | -12.58 dB | -10.88 dB (fast) | transistors, canceller and LNTA extracted |
+| least phase margin of every feedback loop | at least 45 deg | 66.3 deg | 61.5 deg (fast, TIA CMFB) | LNTA extracted, TIA schematic biased from the bias cell |
+| model agreement (gain, phase) and search accuracy over 200 draws | 0.5 dB, 3 deg, 95% | 0.152 dB, 1.60 deg, 100% | 0.164 dB (fast), 1.67 deg (slow), 100% at every corner | model, parameters from block simulations with the canceller and the LNTA extracted |
 | trim-code logic: failures of the Icarus bench around the model, outputs unknown after reset | 0, 0 | 0, 0 | | RTL and the model, its parameters from block simulations at typical |
 | trim-code logic in the kit's stock flow: route violations; setup and hold slack, 50 MHz, 5% derate | 0; at least 0 ns | 0; slow 15.08, 0.477 ns; fast 15.62, 0.198 ns | 0.198 ns (hold, fast) | routed, extracted |
 | trim_reg on transistors: wrong bits after all ones, a reset across a clock edge and 24 codes (project row) | 0 | 0 | 0 at every corner | the kit's standard cells on transistors |
 | canceller alone: full-scale Norton current, R and C | 2.88 to 5.76 mA | 3.99, 4.09 mA | 3.62 mA (R at slow) | extracted canceller |
-| highest divider clock (project row) | at least 4.0 GHz | 5.25 GHz | 4.25 GHz (slow, slow_cold) | schematic |
+| LNTA alone: transconductance at 1.2 GHz, antenna EMF to output current into the mixer stand-in (project row) | at least -32.80 dB S | -32.04 dB S | -32.40 dB S (slow) | extracted LNTA |
+| mixer alone: conversion transimpedance at 10 MHz (project row) | at least 54.36 dBohm | 54.89 dBohm | 54.83 dBohm (slow_cold) | extracted mixer |
+| highest divider clock (project row) | at least 4.0 GHz | 5.0 GHz | 4.0 GHz (slow, slow_cold) | LO generator schematic, mixer extracted as its load |
 | TIA start-up from inputs and outputs at vdd (project row) | 1 | 1 | 1 at every corner | schematic, iref ramped into the bias cell |
-| DC loop gain of the LNTA's CMFB (project rows) | at least 30 dB | 46.9 dB | 45.9 dB (slow); 42.3 dB at ff, 85 C, 1.14 V | schematic |
-| rx transients settled: gain change between two 10 MHz periods (project row) | at most 0.05 dB | 0.007 dB | 0.030 dB (slow) | transistors, canceller extracted |
+| DC loop gain of the LNTA's CMFB (project rows) | at least 30 dB | 47.1 dB | 46.0 dB (slow); 42.5 dB at ff, 85 C, 1.14 V | LNTA extracted |
+| rx transients settled: gain change between two 10 MHz periods (project row) | at most 0.05 dB | 0.0004 dB | 0.0011 dB (slow_cold) | transistors, canceller, LNTA and mixer extracted |
 | antenna port: source resistance, NF of a 50 ohm load at 290 K (bench self-checks) | 50 ohm, 3.01 dB | 50.0 ohm, 3.010 dB | the same at every corner | bench |
 
 The gain drop is the difference of a TX-off transient at ngspice's reltol 1e-3 and a TX-on transient
-at 1e-4, both by the trapezoidal rule. Tightened tenfold over the settling time and one period, the
-TX-off gain moved 0.001 dB at typical and 0.005 dB at slow, within the 0.02 dB that the step control
-must hold; the TX-on gain moved 0.012 dB at typical and 0.030 dB at slow, so the TX-on setting does
-not yet pass at slow and the drop is uncertain by about 0.03 dB (scratch copy of the bench
-`rx_convergence` on a4cc468; design notes, gain-drop convergence; open in `signoff/pending`). Gear,
-the method of the earlier runs, moved the TX-on gain 0.066 and 0.025 dB at 1e-4 and 0.010 and
-0.039 dB at 5e-5; the trapezoidal rule at 5e-5 against 5e-6 moved it 0.006 and 0.035 dB. At the
-tighter setting G_off - G_on was +0.002 dB at typical and +0.018 dB at slow: with the canceller
-trimmed, -10 dBm of leakage moves the desired gain by a few hundredths of a dB.
+at 1e-4, both by the trapezoidal rule, read over two 10 MHz periods after 160 ns of settling (60 ns
+until the LNTA and the mixer were extracted, which left a slower tail: 0.056 dB from one period to
+the next at slow; design notes, receiver on the extracted front end). Tightened tenfold over the
+settling time and one period, on the extracted front end at slow (60 ns of settling, the bench
+`rx_convergence` on 64f0f6c), the TX-off gain moved 0.009 dB, within the 0.02 dB that the step
+control must hold, and the TX-on gain 0.027 dB, which misses; on the schematic front end the TX-on
+gain moved 0.012 dB at typical and 0.030 dB at slow (third attempt, a4cc468). So the drop is
+uncertain by about 0.03 dB against its 1 dB limit, and the step control stays open in
+`signoff/pending` (design notes, gain-drop convergence, with the five runs). At the tighter setting
+G_off - G_on was +0.007 dB at slow: with the canceller trimmed, -10 dBm of leakage moves the desired
+gain by a few hundredths of a dB.
 
-Other figures of the same run. The TIAs get 20.00 uA at typical, 19.79 at slow, 19.76 at slow_cold
-and 20.24 at fast from the bias cell in the receiver's TX-off transient (against 18.2 to 20.6 uA
-before the bias cell's TIA mirror was cascoded; design notes, TIA). trim_reg, synthesised for the
-kit's standard cells, runs as gate-level logic in d_cosim in both rx transients, loads the trimmed code
-at 2 ns and is read back at the canceller's pins at 4 and 60 ns at every corner (R +23 C +7 at
-typical, R +26 C +6 at slow and slow_cold, R +20 C +8 at fast). Power is 17.6 to 23.8 mW at the other
-corners; NF with codes zero is 2.69 dB at typical. The rx transients took 23541 to 28078 timepoints
-(TX off, 23 to 26 min) and 51028 to 62800 (TX on, 40 to 45 min) a corner; a cancel run 5 to 15 min
-(the mismatch samples skip the width sweeps, which no row reads). The four planted faults are caught:
-one canceller unit drawn on its neighbour group's enable lines (LVS of the drawn canceller), the TIA's
-start-up path disabled (start-up row at every corner), the sign bit of r_s reset to 1 in trim_reg
-(logic bench), and the C-DAC's MSB units drawn 3.47 um wide instead of 4.47 um (model_gain_error).
+Other figures of the same run. The TIAs get 20.00 uA at typical, 19.79 uA at slow, 19.77 uA at slow_cold, 20.24 uA at fast from the bias cell in the receiver's TX-off
+transient. trim_reg, synthesised for the kit's standard cells, runs as gate-level logic in d_cosim in
+both rx transients, loads the trimmed code at 2 ns and is read back at the canceller's pins at 4 and
+160 ns at every corner (R +23 C +7 at typical, R +26 C +6 at slow and slow_cold, R +20 C +8 at fast).
+Power is 17.81 to 23.96 mW at the other corners; NF with codes zero is 2.66 dB at typical. The rx
+transients took 32661 to 36072 timepoints (TX off, 22 to 25 min) and 65234 to 81058 (TX on, 39 to 48 min) a
+corner. The six planted faults are caught: one canceller unit drawn on its neighbour group's enable
+lines, an LNTA cross-coupling MIM's bottom plate on the wrong source strap, and an I switch of the
+mixer drawn onto a Q baseband line (LVS of each drawn block); the TIA's start-up path disabled
+(start-up row at every corner), the sign bit of r_s reset to 1 in trim_reg (logic bench), and the
+C-DAC's MSB units drawn 3.47 um wide instead of 4.47 um (model_gain_error).
+
+Against the run of 90c29fe, where the LNTA and the mixer were schematics with 30 fF and 20 fF of
+estimated wiring: the conversion gain fell from 27.53 to 27.27 dB at typical and from 26.96 to 26.55 dB at slow (the extracted mixer's switch nodes carry 229
+fF, 142 fF of it to the baseband nodes, against 20 fF estimated); NF at slow 5.03 to 5.02 dB and S11
+at fast -10.89 to -10.88 dB, so the input match was not centred again; lo_gen's highest clock
+4.25 to 4.0 GHz at slow and slow_cold with the extracted mixer as its load, which meets its 4.0 GHz
+row with no 0.25 GHz step to spare; the cancellation and the loops read the same to their printed
+digits, the model 0.01 deg more phase error at most, the LNTA's CMFB gain 0.1 to 0.2 dB more.
 
 The canceller is drawn a second time (design notes, "Second drawing"): TopMetal1 replica row buses
 fed from TopMetal2 spines, at most 0.80 ohm from the txp or txm pin to the farthest unit at the high
@@ -125,6 +135,34 @@ fell from 8.1 fF (txm to cp4), 15.0 fF (rfp to cmb0) and 12.7 fF (rfp to rmb0) t
 ![The drawn canceller: decode and group drivers at the left, the C array below and the R array above,
 the rfp trunk down the middle, the txp and txm spines and the gnd return strap at the right; hatched
 frames mark the no-fill areas](doc/canceller_layout.png)
+
+The LNTA and the mixer are drawn by `layout/lnta.py` and `layout/mixer.py` (design notes, drawn LNTA
+and mixer; figures of the CI run of b515028 unless named):
+
+- **LNTA**: each input pair one row of two-finger units, ABBA between end dummies, in its own guard
+  ring; the joined drains on two straps between the rows; the cross-coupling MIMs mirrored beside
+  the rows, bottom plate on the source, where its substrate capacitance adds to the input that the
+  match absorbs rather than dividing the gate's coupling; the CMFB pair and its mirror common
+  centroid. Source straps of 3 um of Metal3 and Metal4 (12 mA allowed by the kit's 2 mA/um against
+  4 mA a side), 0.51 to 0.65 ohm from port to sources at 85 C and the high sheet corner, which the
+  capacitance-only extraction leaves out: with them NF at slow read 5.19 dB against 5.02 dB (scratch
+  run on 64f0f6c). 18,786 um2, 1006 fF of wiring (sn 138 fF and sp 260 fF a side, outp and outm
+  131 fF); DRC clean, LVS 22 devices and 10 ports matched. Its own row: -32.04 dB S at typical and
+  -32.40 dB S at slow, against a floor of -32.80 dB S, the schematic's worst corner less 0.5 dB.
+- **Mixer**: the eight switches as two common-centroid quads (halves A B C D D C B A), each row's
+  signal lines over its fingers in an order that mirrors p onto m, the LO lines beyond the gate ends
+  with their tracks swapped at the middle so that each line sees the same load (23.5 fF each);
+  coupling MIMs beside the switches with their bottom plates on the low-impedance switch side, the
+  10 pF baseband capacitors each two MIMs (the kit allows 5625 um2 a MIM, and 81.5 um square is
+  6642 um2). 49,885 um2, 739 fF of wiring; DRC clean, LVS matched. Its own row: 54.89 dBohm at
+  typical and 54.83 dBohm at slow_cold, against a floor of 54.36 dBohm; the bench's step control
+  moved it 0.0025 dB when tightened (a quarter of the step, reltol 1e-5).
+
+![The drawn LNTA: the NMOS row below and the PMOS row above with the output straps between them,
+the cross-coupling MIMs at the sides, the CMFB amplifier and the resistor banks at the top](doc/lnta_layout.png)
+
+![The drawn mixer: the I and Q switch quads in the middle, the coupling MIMs beside them, the halves of
+the baseband MIMs above and below](doc/mixer_layout.png)
 
 ## Set-up and use
 
@@ -247,15 +285,20 @@ optimum.
 
 NF is a .noise estimate of the LNTA's output current into a fixed load standing in for the mixer's
 input impedance: ngspice has no periodic noise analysis, so the mixer's noise folding is not in it.
-The canceller is drawn and extracted with wiring capacitance only; the other blocks are schematics
-with estimated wire loads. The rx transients run the trapezoidal rule at ngspice's reltol of 1e-3 (TX off) and
-1e-4 (TX on), chosen by the tenfold test, which the TX-on setting passes at typical and not at slow:
-the gain drop is uncertain by about 0.03 dB (design notes, gain-drop convergence). The TIA start-up bench starts from
-ngspice's transient operating point on purpose: with the start-up pull-downs fighting the holds no DC
-method converges, and that point is the held state the bench means. CI took 59 minutes on 8 cores
-(CI run of b19ced1) against its 30-minute aim: the rx bench's TX-on transients, at the tighter step
-control that accuracy asks for, took 34 to 41 minutes a corner and started after the cancel runs (listed in `signoff/pending`; the design notes give what was
-tried, and why 30 minutes is out of reach with these transients on 8 cores). The model's
-baseband takes the ideal 25% mixer's conversion and the
-TIA's static output range: it is meant for the trim's readings and their clip, not for the
-receiver's gain, which the rx bench measures on transistors.
+The canceller, the LNTA and the mixer are drawn and extracted with wiring capacitance only, so wire
+resistance is in no simulated figure: it is worked out from squares for each feed that carries
+signal current (the canceller's replica buses, the LNTA's source feeds, the mixer's switch paths),
+and the LNTA's source feeds cost 0.17 dB of NF at slow when added (design notes, drawn LNTA). The
+balun is a lumped model, and the LO generator and the TIAs are schematics with estimated wire loads.
+The rx transients run the trapezoidal rule at ngspice's reltol of 1e-3 (TX off) and 1e-4 (TX on),
+chosen by the tenfold test, which the TX-on setting passes at typical and not at slow: the gain drop
+is uncertain by about 0.03 dB (design notes, gain-drop convergence). The TIA start-up bench starts
+from ngspice's transient operating point on purpose: with the start-up pull-downs fighting the holds
+no DC method converges, and that point is the held state the bench means. CI took 72 min 37 s on 8
+cores (CI run of b515028) against its 30-minute aim: the three drawn blocks' sign-offs take about
+3.5 minutes, and the rx bench's TX-on transients, at the tighter step control that accuracy asks for
+and now over 420 ns, 39 to 48 minutes a corner after the cancel runs (listed in `signoff/pending`;
+the design notes give what was tried, and why 30 minutes is out of reach with these transients on 8
+cores). The model's baseband takes the ideal 25% mixer's conversion and the TIA's static output
+range: it is meant for the trim's readings and their clip, not for the receiver's gain, which the rx
+bench measures on transistors.

@@ -461,6 +461,9 @@ from the run's extracted netlist (`build/signoff/mixer/netlists/mixer.spice`).
   0.0418 dB at slow). Fix: 160 ns of settling, one whole period more, before the two read periods:
   a tail of up to about 500 ns would shrink under 0.05 dB over it. Cost: 420 ns against 260 ns of
   transient, about 1.5 times the rx bench's time.
+  In the CI run of b515028 the period-to-period change read 0.0004 dB at typical, 0.0001 at slow,
+  0.0011 at slow_cold and 0.0001 at fast; the gain drop 0.0044, 0.0243, 0.0024 and 0.0015 dB; the
+  conversion gain 27.27 dB at typical and 26.55 dB at slow.
 - The other rows of that run, every corner, against the CI run of 90c29fe (schematic LNTA and
   mixer): conversion gain 27.27 dB at typical and 26.58 dB at slow (27.53 and 26.96), the extracted
   mixer's switch nodes carrying 229 fF (20 fF estimated), 142 fF of it to the baseband nodes; NF
@@ -818,6 +821,12 @@ pairs), and trim_reg on the kit's standard cells adds 528 MOS that sit still aft
   67589 to 78146 with gear. The CI run of b19ced1, the same benches with nothing else on the
   machine, took 58 min 42 s: TX off 17 to 20 and TX on 34 to 41 minutes a corner, every figure the
   same to the digit. The TX-on transient still holds CI near an hour.
+- **The LNTA and the mixer extracted** (`.ci/run` of b515028 in a clean clone, nothing else on the
+  machine): 72 min 37 s, SIGNOFF PASS on all four configurations. The block sign-offs of the
+  canceller, the LNTA and the mixer took 3 min 19 s together (run of 64f0f6c); the rx transients now
+  run 420 ns against 260 ns (160 ns of settling; receiver on the extracted front end): TX on 65234 to
+  81058 timepoints, 39 to 48 min a corner, TX off 22 to 25 min. On 64f0f6c, with 60 ns of settling,
+  CI took 61 min 15 s and failed rx_settled at slow.
 
 ## Real-number model
 
