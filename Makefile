@@ -12,9 +12,7 @@ deps:
 
 # the drawn blocks (gdstk, the kit's PCells through klayout); every bench simulates them extracted
 gds: deps
-	$(PYTHON) layout/canceller.py
-	$(PYTHON) layout/lnta.py
-	$(PYTHON) layout/mixer.py
+	for b in $(DRAWN); do $(PYTHON) layout/$$b.py || exit 1; done
 
 # every bench at the typical corner, the canceller, LNTA and mixer extracted, the other blocks schematics, 27 C
 typical: gds

@@ -18,27 +18,27 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 from curves import GarbledTable, read_table  # noqa: E402
 
-CONFIGURATIONS = ("signoff/ishcan.toml", "signoff/canceller.toml", "signoff/lnta.toml", "signoff/mixer.toml")
-# the drawings of the LNTA and the mixer, in words, beside their pictures
-LAYOUT_TEXT = {
-    "lnta": ("The LNTA: the NMOS pair in one row below and the PMOS pair in one row above, each "
+# each drawn block: its name in the text, what its own row measures, and its drawing in words beside
+# its picture
+DRAWN = {
+    "canceller": ("canceller", "its full-scale Norton current into a held rfp at 1.1 GHz",
+                  "The canceller: the decode and group drivers sit at the left, the C array below and the R "
+                  "array above, each with a ring of dummy units, and the rfp trunk runs down the middle."),
+    "lnta": ("LNTA", "its transconductance at 1.2 GHz from the antenna through the balun's secondaries "
+             "into the mixer stand-in, with the bias cell's LNTA branch and a fixed canceller stand-in",
+             "The LNTA: the NMOS pair in one row below and the PMOS pair in one row above, each "
              "interdigitated ABBA with a dummy unit at each end inside its own guard ring; the joined drains "
              "on two straps between the rows, the source straps and gate lines on each row's far side, out "
              "to the cross-coupling MIMs mirrored beside it; the CMFB amplifier and the resistor banks at "
              "the top."),
-    "mixer": ("The mixer: the eight switches in the middle as two common-centroid quads, I above Q, their LO "
+    "mixer": ("mixer", "its conversion transimpedance at 10 MHz, its LO lines driven by copies of the LO "
+              "generator's final drivers from ideal 25% pulses, from an LNTA stand-in at 1.21 GHz into TIA "
+              "stand-ins",
+              "The mixer: the eight switches in the middle as two common-centroid quads, I above Q, their LO "
               "lines leaving at the top (lo0, lo2) and the bottom (lo1, lo3); the two coupling MIMs beside "
               "them and the eight halves of the baseband MIMs above and below, inside a substrate tap ring."),
 }
-# each drawn block's configuration: the block's name in the text and what its own row measures
-DRAWN = {
-    "canceller": ("canceller", "its full-scale Norton current into a held rfp at 1.1 GHz"),
-    "lnta": ("LNTA", "its transconductance at 1.2 GHz from the antenna through the balun's secondaries "
-             "into the mixer stand-in, with the bias cell's LNTA branch and a fixed canceller stand-in"),
-    "mixer": ("mixer", "its conversion transimpedance at 10 MHz, its LO lines driven by copies of the LO "
-              "generator's final drivers from ideal 25% pulses, from an LNTA stand-in at 1.21 GHz into TIA "
-              "stand-ins"),
-}
+CONFIGURATIONS = ("signoff/ishcan.toml",) + tuple(f"signoff/{name}.toml" for name in DRAWN)
 VALUE_COLUMNS = ["row", "where", "value", "unit", "netlist"]
 TABLE_COLUMNS = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 CANCEL_SWEEP = ("case", "fraction_fs", "phase_deg", "frequency_hz", "cancellation_db")
@@ -613,11 +613,17 @@ def nf_codes_table(found):
     return "\n".join(lines)
 
 
+def layout_pictures():
+    """Each drawn block's drawing in words, then its picture."""
+    return "\n\n".join(f"{words}\n\n![The drawn {block}]({name}_layout.png)"
+                         for name, (block, _, words) in DRAWN.items())
+
+
 def drawn_sections(configs, runs):
     """One section a drawn block: its rows at every corner and its checks."""
     parts = []
     for config, run in zip(configs, runs):
-        block, row = DRAWN[config["name"]]
+        block, row, _ = DRAWN[config["name"]]
         parts.append(f"""### The {block} alone
 
 The drawn {block} is signed off on its own (`signoff/{config['name']}.toml`): the kit's DRC deck,
@@ -755,18 +761,7 @@ Each drawn block is a short gdstk script on the kit's PCells (`layout/canceller.
 `layout/mixer.py`); `make layout` draws them, writes the pictures below and runs each block's
 sign-off. Their DRC, LVS and extraction results are in the blocks' check tables above.
 
-The canceller: the decode and group drivers sit at the left, the C array below and the R array
-above, each with a ring of dummy units, and the rfp trunk runs down the middle.
-
-![The drawn canceller](canceller_layout.png)
-
-{LAYOUT_TEXT["lnta"]}
-
-![The drawn LNTA](lnta_layout.png)
-
-{LAYOUT_TEXT["mixer"]}
-
-![The drawn mixer](mixer_layout.png)
+{layout_pictures()}
 """
 
 
