@@ -555,7 +555,7 @@ PINS = """\
 | iref | input | 20 uA into the pin |
 | r_s, r_b4..r_b0 | input | R-DAC sign and magnitude (CMOS levels, static) |
 | c_s, c_b4..c_b0 | input | C-DAC sign and magnitude (CMOS levels, static) |
-| bbi_p, bbi_m, bbq_p, bbq_m | output | I and Q baseband, common mode 0.35 V, 20 MHz bandwidth |
+| bbi_p, bbi_m, bbq_p, bbq_m | output | I and Q baseband, common mode 0.35 V; TIA feedback pole 20 MHz (r_f 1.2 kohm, c_f 6.6 pF), the TIA alone 3 dB down at 17 to 27 MHz over the corners (tia_block on 470785a: 21.2 typical, 16.9 slow, 17.4 slow_cold, 27.2 fast) |
 
 A code R = +k steers the TX+ branches of k R units to the LNTA's input (r_s = 0), and R = -k the TX-
 branches (r_s = 1). The C code works the same way."""

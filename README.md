@@ -39,12 +39,12 @@ every bench that holds them.
 |---|---|---|
 | vdd, gnd | supply | 1.14 to 1.26 V |
 | rfin | input | antenna, 50 ohm, 1 to 2 GHz |
-| txp, txm | input | TX replica, +6 dBm available differential behind 2 x 50 ohm; the canceller loads each side with about 110 ohm at every code |
+| txp, txm | input | TX replica, +6 dBm available differential behind 2 x 50 ohm; the canceller presents the same load at every code: on each side the units' 110 ohm (31 R units of 4.75 kohm and 31 C units of 4.8 kohm at 1.1 GHz, in parallel) and, in parallel with them, the replica lines' extracted wiring, 484 fF at txp and 505 fF at txm, 169 fF of it from txp to txm (design notes, drawn canceller, second drawing) |
 | ckp, ckm | input | complementary rail-to-rail clock at twice the LO (2.4 GHz for a 1.2 GHz LO, up to 4 GHz); about 0.2 pF each |
 | iref | input | 20 uA into the pin, from the chip's bias block |
 | r_s, r_b4..r_b0 | input | R-DAC sign and magnitude (CMOS levels, static) |
 | c_s, c_b4..c_b0 | input | C-DAC sign and magnitude |
-| bbi_p, bbi_m, bbq_p, bbq_m | output | I and Q baseband, common mode 0.35 V, 20 MHz bandwidth |
+| bbi_p, bbi_m, bbq_p, bbq_m | output | I and Q baseband, common mode 0.35 V; TIA feedback pole 20 MHz (r_f 1.2 kohm, c_f 6.6 pF), the TIA alone 3 dB down at 17 to 27 MHz over the corners (tia_block on 470785a: 21.2 typical, 16.9 slow, 17.4 slow_cold, 27.2 fast) |
 
 A code R = +k steers the TX+ branches of k R units to the LNTA's input (r_s = 0); R = -k steers the
 TX- branches (r_s = 1). C likewise.
