@@ -47,6 +47,8 @@ YA = 10.3                 # switch active, above the channel
 PITCH = {"r": (10.6, 37.0), "c": (13.0, 31.2)}
 BUS_W = 6.0               # TopMetal1 replica row buses
 SPINE_W = 12.0            # TopMetal2 replica spines
+SPINE_GAP = 5.0           # txp spine to txm spine: TM2.bR, 5 um beside a TopMetal2 line wider than 5 um
+                          # over a parallel run of more than 50 um (the spines run about 310 um)
 STRAP_W = 6.0             # gnd return strap, Metal3 and Metal4
 TRUNK_GAP = 4.0           # between the two middle columns: the rfp trunk
 # groups on the 4 x 8 sites, common centroid; D: inner dummy. a ring of dummies goes around.
@@ -392,7 +394,7 @@ def main():
     x_edge = x_mid + half_c
     # txp and txm spines, then the gnd return strap, then the tap ring
     spines = [(x_edge + 2.0, x_edge + 2.0 + SPINE_W)]
-    spines.append((spines[0][1] + 2.5, spines[0][1] + 2.5 + SPINE_W))
+    spines.append((spines[0][1] + SPINE_GAP, spines[0][1] + SPINE_GAP + SPINE_W))
     x_strap = spines[1][1] + 1.5 + STRAP_W
     x_right = x_strap + 1.5
 
