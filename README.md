@@ -39,7 +39,7 @@ every bench that holds them.
 |---|---|---|
 | vdd, gnd | supply | 1.14 to 1.26 V |
 | rfin | input | antenna, 50 ohm, 1 to 2 GHz |
-| txp, txm | input | TX replica, +6 dBm available differential behind 2 x 50 ohm; the canceller presents the same load at every code: on each side the units' 110 ohm (31 R units of 4.75 kohm and 31 C units of 4.8 kohm at 1.1 GHz, in parallel) and, in parallel with them, the replica lines' extracted wiring, 484 fF at txp and 505 fF at txm, 169 fF of it from txp to txm (design notes, drawn canceller, second drawing) |
+| txp, txm | input | TX replica, +6 dBm available differential behind 2 x 50 ohm; the canceller presents the same load at every code: on each side the units' 110 ohm (31 R units of 4.75 kohm and 31 C units of 4.8 kohm at 1.1 GHz, in parallel) and, in parallel with them, the replica lines' extracted wiring, 479 fF at txp and 503 fF at txm, 163 fF of it from txp to txm (CI run of db2f08e, `layout/couplings.py`'s reader on the extracted canceller) |
 | ckp, ckm | input | complementary rail-to-rail clock at twice the LO (2.4 GHz for a 1.2 GHz LO, up to 4 GHz); about 0.2 pF each |
 | iref | input | 20 uA into the pin, from the chip's bias block |
 | r_s, r_b4..r_b0 | input | R-DAC sign and magnitude (CMOS levels, static) |
@@ -51,25 +51,26 @@ TX- branches (r_s = 1). C likewise.
 
 ## Results
 
-All figures are from the CI run of commit b515028 (`.ci/run` in a clean clone with an empty HOME:
+All figures are from the CI run of commit db2f08e (`.ci/run` in a clean clone with an empty HOME:
 `signoff run` on `signoff/canceller.toml`, `signoff/lnta.toml`, `signoff/mixer.toml` and
-`signoff/ishcan.toml`, SIGNOFF PASS on all four; 72 min 37 s of wall time on 8 cores, with nothing
-else on the machine). The datasheet, `doc/datasheet.md`, is generated from that run by `make datasheet`
-and holds every row at every corner with its margin. The canceller, the LNTA and the mixer are
-simulated from their drawn layouts, extracted with wiring capacitance only; the balun (a lumped
-model), the LO generator, the TIAs and the bias cell are schematics, the LO generator and the TIAs
-with estimated wire loads (signoff marks each row of the receiver "met on the schematic" for that
-reason). Corners: typical (tt, 1.20 V, 27 C), slow (ss, 1.14 V, 85 C), slow_cold (ss, 1.14 V,
--40 C), fast (ff, 1.26 V, -40 C); passives follow (wcs at the slow corners, bcs at fast).
+`signoff/ishcan.toml`, SIGNOFF PASS on all four; 44 min 26 s of wall time on 8 cores and 251
+core-minutes of CPU by `/usr/bin/time`, with nothing else on the machine). The datasheet,
+`doc/datasheet.md`, is generated from that run by `make datasheet` and holds every row at every
+corner with its margin. The canceller, the LNTA and the mixer are simulated from their drawn
+layouts, extracted with wiring capacitance only; the balun (a lumped model), the LO generator, the
+TIAs and the bias cell are schematics, the LO generator and the TIAs with estimated wire loads
+(signoff marks each row of the receiver "met on the schematic" for that reason). Corners: typical
+(tt, 1.20 V, 27 C), slow (ss, 1.14 V, 85 C), slow_cold (ss, 1.14 V, -40 C), fast (ff, 1.26 V, -40
+C); passives follow (wcs at the slow corners, bcs at fast).
 
 | row | limit | typical | worst corner | source |
 |---|---|---|---|---|
-| cancellation at 1.1 GHz after trim, typical | at least 25 dB | 30.3 dB | | canceller and LNTA extracted |
-| cancellation, every corner, 5 mismatch samples each | at least 22 dB | 30.24 dB (least sample) | 27.6 dB (fast, sample 3) | canceller and LNTA extracted |
-| width with at least 15 dB of cancellation | at least 15 MHz | 24.96 MHz | 22.43 MHz (fast) | canceller and LNTA extracted |
-| width with at least 20 dB of cancellation (stretch, typical) | at least 10 MHz | 12.8 MHz | | canceller and LNTA extracted |
+| cancellation at 1.1 GHz after trim, typical | at least 25 dB | 30.0 dB | | canceller and LNTA extracted |
+| cancellation, every corner, 5 mismatch samples each | at least 22 dB | 29.94 dB (least sample) | 28.01 dB (fast, sample 3) | canceller and LNTA extracted |
+| width with at least 15 dB of cancellation | at least 15 MHz | 24.59 MHz | 22.74 MHz (fast) | canceller and LNTA extracted |
+| width with at least 20 dB of cancellation (stretch, typical) | at least 10 MHz | 12.44 MHz | | canceller and LNTA extracted |
 | conversion gain, antenna to baseband I, 1.21 GHz in, 1.2 GHz LO | at least 20 dB | 27.27 dB | 26.55 dB (slow) | transistors, canceller, LNTA and mixer extracted, code through trim_reg in d_cosim |
-| gain drop with -10 dBm of leakage, trimmed (G_off - G_on beside it) | at most 1 dB | 0.004 dB (-0.004) | 0.024 dB (slow, -0.024) | transistors, canceller, LNTA and mixer extracted, code through trim_reg in d_cosim; uncertain by about 0.03 dB (below) |
+| gain drop with -10 dBm of leakage, trimmed (G_off - G_on beside it) | at most 1 dB | 0.001 dB (-0.001) | 0.022 dB (slow, -0.022) | transistors, canceller, LNTA and mixer extracted, code through trim_reg in d_cosim; uncertain by about 0.03 dB (below) |
 | NF of the LNTA at the trimmed codes, 1.2 GHz (.noise estimate) | at most 5.5 dB | 4.31 dB | 5.02 dB (slow) | transistors, canceller and LNTA extracted; 0.17 dB more at slow with the LNTA's source feeds' resistance (below) |
 | power, typical | at most 24 mW | 20.93 mW | | transistors, canceller, LNTA and mixer extracted, code through trim_reg in d_cosim |
 | S11 at 1.2 GHz, trimmed codes (stretch) | at most -10 dB | -12.58 dB | -10.88 dB (fast) | transistors, canceller and LNTA extracted |
@@ -78,13 +79,13 @@ reason). Corners: typical (tt, 1.20 V, 27 C), slow (ss, 1.14 V, 85 C), slow_cold
 | trim-code logic: failures of the Icarus bench around the model, outputs unknown after reset | 0, 0 | 0, 0 | | RTL and the model, its parameters from block simulations at typical |
 | trim-code logic in the kit's stock flow: route violations; setup and hold slack, 50 MHz, 5% derate | 0; at least 0 ns | 0; slow 15.08, 0.477 ns; fast 15.62, 0.198 ns | 0.198 ns (hold, fast) | routed, extracted |
 | trim_reg on transistors: wrong bits after all ones, a reset across a clock edge and 24 codes (project row) | 0 | 0 | 0 at every corner | the kit's standard cells on transistors |
-| canceller alone: full-scale Norton current, R and C | 2.88 to 5.76 mA | 3.99, 4.09 mA | 3.62 mA (R at slow) | extracted canceller |
+| canceller alone: full-scale Norton current, R and C | 2.88 to 5.76 mA | 4.00, 4.09 mA | 3.63 mA (R at slow) | extracted canceller |
 | LNTA alone: transconductance at 1.2 GHz, antenna EMF to output current into the mixer stand-in (project row) | at least -32.80 dB S | -32.04 dB S | -32.40 dB S (slow) | extracted LNTA |
 | mixer alone: conversion transimpedance at 10 MHz (project row) | at least 54.36 dBohm | 54.89 dBohm | 54.83 dBohm (slow_cold) | extracted mixer |
 | highest divider clock (project row) | at least 4.0 GHz | 5.0 GHz | 4.0 GHz (slow, slow_cold) | LO generator schematic, mixer extracted as its load |
 | TIA start-up from inputs and outputs at vdd (project row) | 1 | 1 | 1 at every corner | schematic, iref ramped into the bias cell |
 | DC loop gain of the LNTA's CMFB (project rows) | at least 30 dB | 47.1 dB | 46.0 dB (slow); 42.5 dB at ff, 85 C, 1.14 V | LNTA extracted |
-| rx transients settled: gain change between two 10 MHz periods (project row) | at most 0.05 dB | 0.0004 dB | 0.0011 dB (slow_cold) | transistors, canceller, LNTA and mixer extracted |
+| rx transients settled: gain change between two 10 MHz periods (project row) | at most 0.05 dB | 0.0002 dB | 0.0016 dB (slow_cold) | transistors, canceller, LNTA and mixer extracted |
 | antenna port: source resistance, NF of a 50 ohm load at 290 K (bench self-checks) | 50 ohm, 3.01 dB | 50.0 ohm, 3.010 dB | the same at every corner | bench |
 
 The gain drop is the difference of a TX-off transient at ngspice's reltol 1e-3 and a TX-on transient
@@ -100,17 +101,18 @@ uncertain by about 0.03 dB against its 1 dB limit, and the step control stays op
 G_off - G_on was +0.007 dB at slow: with the canceller trimmed, -10 dBm of leakage moves the desired
 gain by a few hundredths of a dB.
 
-Other figures of the same run. The TIAs get 20.00 uA at typical, 19.79 uA at slow, 19.77 uA at slow_cold, 20.24 uA at fast from the bias cell in the receiver's TX-off
-transient. trim_reg, synthesised for the kit's standard cells, runs as gate-level logic in d_cosim in
-both rx transients, loads the trimmed code at 2 ns and is read back at the canceller's pins at 4 and
-160 ns at every corner (R +23 C +7 at typical, R +26 C +6 at slow and slow_cold, R +20 C +8 at fast).
-Power is 17.81 to 23.96 mW at the other corners; NF with codes zero is 2.66 dB at typical. The rx
-transients took 32661 to 36072 timepoints (TX off, 22 to 25 min) and 65234 to 81058 (TX on, 39 to 48 min) a
-corner. The six planted faults are caught: one canceller unit drawn on its neighbour group's enable
-lines, an LNTA cross-coupling MIM's bottom plate on the wrong source strap, and an I switch of the
-mixer drawn onto a Q baseband line (LVS of each drawn block); the TIA's start-up path disabled
-(start-up row at every corner), the sign bit of r_s reset to 1 in trim_reg (logic bench), and the
-C-DAC's MSB units drawn 3.47 um wide instead of 4.47 um (model_gain_error).
+Other figures of the same run. The TIAs get 20.00 uA at typical, 19.79 uA at slow, 19.77 uA at
+slow_cold, 20.24 uA at fast from the bias cell in the receiver's TX-off transient. trim_reg,
+synthesised for the kit's standard cells, runs as gate-level logic in d_cosim in both rx transients,
+loads the trimmed code at 2 ns and is read back at the canceller's pins at 4 and 160 ns at every
+corner (R +23 C +7 at typical, R +26 C +6 at slow and slow_cold, R +20 C +8 at fast). Power is 17.81
+to 23.96 mW at the other corners; NF with codes zero is 2.66 dB at typical. The rx transients took
+32661 to 36072 timepoints (TX off, 11 to 13 min of ngspice) and 65212 to 80994 (TX on, 23 to 29 min)
+a corner. The six planted faults are caught: one canceller unit drawn on its neighbour group's
+enable lines, an LNTA cross-coupling MIM's bottom plate on the wrong source strap, and an I switch
+of the mixer drawn onto a Q baseband line (LVS of each drawn block); the TIA's start-up path
+disabled (start-up row at every corner), the sign bit of r_s reset to 1 in trim_reg (logic bench),
+and the C-DAC's MSB units drawn 3.47 um wide instead of 4.47 um (model_gain_error).
 
 Against the run of 90c29fe, where the LNTA and the mixer were schematics with 30 fF and 20 fF of
 estimated wiring: the conversion gain fell from 27.53 to 27.27 dB at typical and from 26.96 to 26.55 dB at slow (the extracted mixer's switch nodes carry 229
@@ -121,23 +123,25 @@ row with no 0.25 GHz step to spare; the cancellation and the loops read the same
 digits, the model 0.01 deg more phase error at most, the LNTA's CMFB gain 0.1 to 0.2 dB more.
 
 The canceller is drawn a second time (design notes, "Second drawing"): TopMetal1 replica row buses
-fed from TopMetal2 spines, at most 0.80 ohm from the txp or txm pin to the farthest unit at the high
+fed from two 12 um TopMetal2 spines 5 um apart (the kit's TM2.bR beside lines wider than 5 um over
+a run of more than 50 um), at most 0.80 ohm from the txp or txm pin to the farthest unit at the high
 corner's sheet resistance; a gnd return strap apart from the tap ring; grounded shields between the
 buses, the enable channel and rfp; one tab for each MIM bottom plate; no metal fill over the arrays
-and the rfp trunk. It takes 0.087 mm2 (87,319 um2) and carries 7.97 pF of extracted wiring
-capacitance in all, 0.343 pF of it on rfp (`signoff run signoff/canceller.toml` on 91c971f); DRC
-clean in the kit's KLayout deck, LVS 536 devices and 17 ports matched. Its full scale in the front end
-is 3.99 mA (R) and 4.09 mA (C) at typical, 89.07 deg apart, so -10 dBm of leakage is 0.775 of full
-scale (0.885 at slow). The extracted couplings that the first drawing put on the switch gates and rfp
+and the rfp trunk. It takes 0.088 mm2 (88,368 um2) and carries 7.97 pF of extracted wiring
+capacitance in all, 0.343 pF of it on rfp (CI run of db2f08e); DRC clean in the kit's KLayout deck
+with its recommended rules, LVS 536 devices and 17 ports matched. Its full scale in the front end
+is 4.00 mA (R) and 4.09 mA (C) at typical, 89.07 deg apart, so -10 dBm of leakage is 0.774 of full
+scale (0.884 at slow). The extracted couplings that the first drawing put on the switch gates and rfp
 fell from 8.1 fF (txm to cp4), 15.0 fF (rfp to cmb0) and 12.7 fF (rfp to rmb0) to 0.08, 0.11 and
-0.15 fF (`layout/couplings.py` on the extracted netlists of d6fe1fb and 91c971f).
+0.15 fF (`layout/couplings.py` on the extracted netlists of d6fe1fb and 91c971f; the same to the
+digit on that of the CI run of db2f08e).
 
 ![The drawn canceller: decode and group drivers at the left, the C array below and the R array above,
 the rfp trunk down the middle, the txp and txm spines and the gnd return strap at the right; hatched
 frames mark the no-fill areas](doc/canceller_layout.png)
 
 The LNTA and the mixer are drawn by `layout/lnta.py` and `layout/mixer.py` (design notes, drawn LNTA
-and mixer; figures of the CI run of b515028 unless named):
+and mixer; figures of the CI run of db2f08e unless named):
 
 - **LNTA**: each input pair one row of two-finger units, ABBA between end dummies, in its own guard
   ring; the joined drains on two straps between the rows; the cross-coupling MIMs mirrored beside
@@ -295,10 +299,12 @@ chosen by the tenfold test, which the TX-on setting passes at typical and not at
 is uncertain by about 0.03 dB (design notes, gain-drop convergence). The TIA start-up bench starts
 from ngspice's transient operating point on purpose: with the start-up pull-downs fighting the holds
 no DC method converges, and that point is the held state the bench means. CI took 72 min 37 s on 8
-cores (CI run of b515028) against its 30-minute aim: the three drawn blocks' sign-offs take about
-3.5 minutes, and the rx bench's TX-on transients, at the tighter step control that accuracy asks for
-and now over 420 ns, 39 to 48 minutes a corner after the cancel runs (listed in `signoff/pending`;
-the design notes give what was tried, and why 30 minutes is out of reach with these transients on 8
-cores). The model's baseband takes the ideal 25% mixer's conversion and the TIA's static output
-range: it is meant for the trim's readings and their clip, not for the receiver's gain, which the rx
-bench measures on transistors.
+cores (CI run of b515028; 44 min 26 s in that of db2f08e, whose rx transients took nearly the same
+timepoints in about 40% less ngspice time, so the machine ran faster) against its 30-minute aim: the
+three drawn blocks' sign-offs take about 3.5 minutes, and the rx bench's TX-on transients, at the
+tighter step control that accuracy asks for and now over 420 ns, 39 to 48 minutes a corner after the
+cancel runs, 23 to 29 in the run of db2f08e (listed in `signoff/pending`; the design notes give
+what was tried, and why 30 minutes is out of reach with these transients on 8 cores). The model's
+baseband takes the ideal 25% mixer's conversion and the TIA's static output range: it is meant for
+the trim's readings and their clip, not for the receiver's gain, which the rx bench measures on
+transistors.

@@ -307,6 +307,27 @@ netlist (`build/signoff/canceller/netlists/canceller.spice`); the tries in betwe
   (`tests/faults/canceller_msb_cap_size.patch`) applied to a copy of 91c971f and drawn:
   model_gain_error 1.047 dB at typical (limit 0.5 dB).
 
+### Spine spacing (TM2.bR)
+
+- **The txp and txm spines stood 2.5 um apart over a run of about 310 um.** The kit's recommended
+  rule TM2.bR asks 5 um beside a TopMetal2 line wider than 5 um over a parallel run of more than
+  50 um, and both spines are 12 um wide. Cause: the kit's KLayout deck, which signoff's drc runs
+  with the recommended rules on, measures TopMetal2 against the wide part of TopMetal2 with a
+  two-layer separation, and that form gives no marker where both lines are wide (KLayout on the
+  2.5 um drawing: 0 markers; a one-layer space of the wide part, same 5 um and projection over
+  50 um: 1 marker, at the middle of the gap). So DRC passed it. Fix: `SPINE_GAP` = 5.0 um in
+  `layout/canceller.py`; the txm spine, the gnd return strap and the right edge move 2.5 um out.
+  The one-layer form finds no wide TopMetal2 pair under 5 um in the canceller, the LNTA or the
+  mixer. Cost, from the CI run of db2f08e: 88,368 um2 (87,319); txm's farthest row bus 24.1 sq
+  of TopMetal1 (23.7), still 0.80 ohm from pin to farthest unit at the high corner; the replica
+  lines txp 479 fF and txm 503 fF in all (484 and 505), txp to txm 163 fF (169); full scale
+  4.00 and 4.09 mA at typical, least 3.63 mA (R at slow). The rfp couplings of the second drawing
+  read the same to the digit. Receiver rows against the CI run of b515028: cancellation at
+  typical 30.0 dB (30.3), least mismatch sample 28.01 dB at fast (27.6), width at 15 dB 24.59 MHz
+  (24.96), at 20 dB 12.44 MHz (12.8); of the searches' codes two moved by one step (cancel, full
+  scale at 135 deg at slow_cold: R +30 where it was +29; nf, -10 dBm at 315 deg at slow: C -6
+  where it was -7); conversion gain, NF, S11, power and the loops the same to their printed digits.
+
 ## Drawn LNTA and mixer
 
 ### LNTA (`layout/lnta.py`, `signoff/lnta.toml`)
